@@ -1,0 +1,53 @@
+olobias-trim supply rejection at 100 kHz
+* ============================================================================
+* psrr.sp  output current rejection of supply ripple, codes held
+* ============================================================================
+
+.include ../cells/olobias_trim.sp
+.include harness.sp
+.include held.sp
+
+.csparam vsupply = {vdd}
+
+* ----------------------------------------------------------------------------
+* Circuit under test
+* ----------------------------------------------------------------------------
+xdut vdd 0 iout0 iout1 iout2 iout3 sel0 sel1 sel2 sel3
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
++ copy_en sa_clk cmp olobias_trim
+
+vvdd   vdd   0 dc {vdd} ac 1
+vout0  iout0 0 0.6
+vout1  iout1 0 0.6
+vout2  iout2 0 0.6
+vout3  iout3 0 0.6
+ccmp   cmp   0 5f
+
+.control
+op
+let bias0 = i(vout0)
+let bias1 = i(vout1)
+let bias2 = i(vout2)
+let bias3 = i(vout3)
+ac lin 1 100k 100k
+
+* 20 log10 of relative supply ripple over relative output ripple, worst output
+let rejection0 = 20*log10((1/vsupply)/(abs(i(vout0))/op1.bias0))
+let rejection1 = 20*log10((1/vsupply)/(abs(i(vout1))/op1.bias1))
+let rejection2 = 20*log10((1/vsupply)/(abs(i(vout2))/op1.bias2))
+let rejection3 = 20*log10((1/vsupply)/(abs(i(vout3))/op1.bias3))
+let psrr_db = rejection0
+if rejection1 < psrr_db
+  let psrr_db = rejection1
+end
+if rejection2 < psrr_db
+  let psrr_db = rejection2
+end
+if rejection3 < psrr_db
+  let psrr_db = rejection3
+end
+print op1.bias0 rejection0 rejection1 rejection2 rejection3
+print psrr_db
+.endc
+.end

@@ -1,0 +1,126 @@
+* ============================================================================
+* compare.sp  current comparison against the reference copy
+* ============================================================================
+
+.subckt compare vdd vss nbias ncasc copy_en sa_clk cal cmp
+
+* ----------------------------------------------------------------------------
+* Reference copy and half-step sink
+* ----------------------------------------------------------------------------
+* The bottom device is two fingers of the master's W=8 L=4 diode, 4% wider,
+* because its drain sits near 0.26 V against the diode's 0.475 V and DIBL
+* takes that much. It then sinks twice the master current at typical.
+Xcopy_low   copy_mid  nbias  vss       vss  sky130_fd_pr__nfet_01v8  w=16.6  l=4  nf=2  ad=4.81  as=4.81  pd=34.36  ps=34.36
+Xcopy_casc  cal       ncasc  copy_mid  vss  sky130_fd_pr__nfet_01v8  w=16  l=1  nf=2  ad=4.64  as=4.64  pd=33.16  ps=33.16
+
+* A two-hundredth of the copy needs W/L near 0.02. One W=1 device would need L
+* beyond the 20 um model range, and long W=0.42 devices shift in threshold and
+* fail the ss model check, so four W=1 L=14 devices are stacked.
+Xhalf_1     half_1    nbias  vss       vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xhalf_2     half_2    nbias  half_1    vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xhalf_3     half_3    nbias  half_2    vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xhalf_4     half_mid  nbias  half_3    vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xhalf_casc  cal       ncasc  half_mid  vss  sky130_fd_pr__nfet_01v8  w=1  l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ----------------------------------------------------------------------------
+* Reference ladder
+* ----------------------------------------------------------------------------
+* Enable switch
+Xladder_en  ladder_top  enable_bar  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* Two units above vref and one below put vref at a third of vdd.
+Xladder_top  ladder_top  ladder_mid  vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=114
+Xladder_mid  ladder_mid  vref        vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=114
+Xladder_bot  vref        vss         vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=114
+
+* ----------------------------------------------------------------------------
+* Node clamp and capacitors
+* ----------------------------------------------------------------------------
+* The lower clamp is a follower on ncasc rather than a diode from vref. A
+* diode would need 20 nA at a Vgs near 0.25 V, which the ss corner cannot
+* give, while the follower tracks the copy cascode and holds cal above about
+* 0.22 V at every corner.
+Xclamp_low   vref  ncasc  cal  vss  sky130_fd_pr__nfet_01v8  w=32  l=1     ad=9.28  as=9.28  pd=64.58  ps=64.58
+Xclamp_high  vref  vref   cal  vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* vref carries the same capacitor as cal, so the latch's clock kickback moves
+* both inputs alike.
+Xcal_cap   cal   vss  sky130_fd_pr__cap_mim_m3_1  w=5  l=5
+Xvref_cap  vref  vss  sky130_fd_pr__cap_mim_m3_1  w=5  l=5
+
+* ----------------------------------------------------------------------------
+* Reset switch
+* ----------------------------------------------------------------------------
+Xreset_n  cal  reset      vref  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xreset_p  cal  reset_bar  vref  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* ----------------------------------------------------------------------------
+* StrongARM latch
+* ----------------------------------------------------------------------------
+* Tail and input pair
+Xsa_tail  tail     sa_clk  vss   vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
+Xsa_in_a  drain_a  cal     tail  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xsa_in_b  drain_b  vref    tail  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* Cross-coupled pairs
+Xsa_cross_a  out_a  out_b  drain_a  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xsa_cross_b  out_b  out_a  drain_b  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xsa_load_a   out_a  out_b  vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xsa_load_b   out_b  out_a  vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* Precharge
+Xsa_pre_a   out_a    sa_clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xsa_pre_b   out_b    sa_clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xsa_pre_da  drain_a  sa_clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xsa_pre_db  drain_b  sa_clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* ----------------------------------------------------------------------------
+* Output buffers
+* ----------------------------------------------------------------------------
+* Each latch output drives one inverter and nothing else. With the SR latch
+* on them directly, the load followed the previous result and gave about 10 mV
+* of hysteresis. Logic PMOS use L=0.25 to keep the ff leakage down.
+Xflag_pa  flag_a  out_a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xflag_na  flag_a  out_a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xflag_pb  flag_b  out_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xflag_nb  flag_b  out_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* Active-low set and clear
+Xset_bar_p    set_bar    flag_a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xset_bar_n    set_bar    flag_a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xclear_bar_p  clear_bar  flag_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xclear_bar_n  clear_bar  flag_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* ----------------------------------------------------------------------------
+* Result latch
+* ----------------------------------------------------------------------------
+* out_a falls when cal was above vref, which sets cmp.
+Xset_pa  cmp      set_bar  vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xset_pb  cmp      cmp_bar  vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xset_na  cmp      set_bar  set_mid  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xset_nb  set_mid  cmp_bar  vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* Clear gate
+Xclear_pa  cmp_bar    clear_bar  vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xclear_pb  cmp_bar    cmp        vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xclear_na  cmp_bar    clear_bar  clear_mid  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xclear_nb  clear_mid  cmp        vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* ----------------------------------------------------------------------------
+* Reset and enable logic
+* ----------------------------------------------------------------------------
+* reset is high while the result is valid or the copy is disabled.
+Xreset_pa  reset    set_bar    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xreset_pb  reset    clear_bar  vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xreset_pc  reset    copy_en    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xreset_na  reset    set_bar    reset_1  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xreset_nb  reset_1  clear_bar  reset_2  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xreset_nc  reset_2  copy_en    vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* Inverters
+Xreset_bar_p   reset_bar   reset    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xreset_bar_n   reset_bar   reset    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xenable_bar_p  enable_bar  copy_en  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xenable_bar_n  enable_bar  copy_en  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+.ends compare
