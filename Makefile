@@ -5,7 +5,7 @@ CONFIG   := signoff/olobias_trim.toml
 BUILD    := build
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all cal test test-measure test-sequencer clean
+.PHONY: all cal test test-measure test-figures test-sequencer clean
 
 all: $(BUILD)/sequencer.vvp
 
@@ -33,10 +33,13 @@ cal: all
 test-measure:
 	tclsh tests/test_measure.tcl
 
+test-figures:
+	tclsh tests/test_figures.tcl
+
 test-sequencer: $(BUILD)/sequencer_tb.vvp
 	vvp -n $<
 
-test: all test-measure test-sequencer
+test: all test-measure test-figures test-sequencer
 	signoff run $(CONFIG)
 
 clean:

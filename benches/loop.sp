@@ -7,7 +7,6 @@ olobias-trim master loop gain
 
 .include ../cells/olobias_trim.sp
 .include harness.sp
-.include held.sp
 
 * ----------------------------------------------------------------------------
 * Circuit under test
@@ -16,6 +15,9 @@ xdut vdd 0 iout0 iout1 iout2 iout3 sel0 sel1 sel2 sel3
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 + copy_en sa_clk cmp olobias_trim
+
+* The harness follows the IP, so the IP's mismatch draws come first.
+.include held.sp
 
 vvdd   vdd   0 {vdd}
 vout0  iout0 0 0.6

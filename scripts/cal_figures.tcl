@@ -14,6 +14,7 @@ measure::run {
     }
     set copy   [measure::need $raw copy]
     set supply [measure::need $raw supply]
+    set cycles [measure::need $raw done_cycles]
 
     # delivered outputs do not count as quiescent current
     set delivered 0.0
@@ -21,11 +22,17 @@ measure::run {
         set delivered [expr {$delivered + $current}]
     }
 
-    measure::emit error_pct          [measure::worst_error_pct $after $copy]
-    measure::emit spread_pct         [measure::spread_pct $after]
-    measure::emit pretrim_spread_pct [measure::spread_pct $before]
-    measure::emit iout_min_na        [expr {[tcl::mathfunc::min {*}$after] * 1e9}]
-    measure::emit iout_max_na        [expr {[tcl::mathfunc::max {*}$after] * 1e9}]
-    measure::emit iq_ua              [expr {($supply - $delivered) * 1e6}]
-    measure::emit done_cycles        [measure::need $raw done_cycles]
+    set figures [dict create \
+        error_pct          [measure::worst_error_pct $after $copy] \
+        spread_pct         [measure::spread_pct $after] \
+        pretrim_spread_pct [measure::spread_pct $before] \
+        iout_min_na        [expr {[tcl::mathfunc::min {*}$after] * 1e9}] \
+        iout_max_na        [expr {[tcl::mathfunc::max {*}$after] * 1e9}] \
+        iq_ua              [expr {($supply - $delivered) * 1e6}] \
+        done_cycles        $cycles]
+
+    # nothing is printed until every figure is known
+    dict for {name value} $figures {
+        measure::emit $name $value
+    }
 }

@@ -12,30 +12,57 @@ set output_voltage   0.6
 
 measure::run {
     set folder $env(SIGNOFF_DIR)
-    set supply_worst     {}
-    set compliance_worst {}
+    set vdd    $env(SIGNOFF_VDD)
+}
 
+# The first column must be the swept source
+proc sweep_of {table} {
+    set name [lindex [dict keys $table] 0]
+    if {$name ne "v-sweep"} {
+        error "first column is \"$name\", not v-sweep"
+    }
+    return [dict get $table $name]
+}
+
+proc supply_worst {} {
+    global folder vdd supply_from supply_to
+    set cases {}
     foreach word {0 15 31} {
         set table [measure::read_table [file join $folder supply_$word]]
-        set sweep [lindex [dict values $table] 0]
+        set sweep [sweep_of $table]
         foreach branch {0 1 2 3} {
             set current [measure::need $table i(vout$branch)]
-            lappend supply_worst "code$word/iout$branch" \
-                [measure::variation_pct $sweep $current $supply_from $supply_to $env(SIGNOFF_VDD)]
+            lappend cases "code$word/iout$branch" \
+                [measure::variation_pct $sweep $current $supply_from $supply_to $vdd]
         }
+    }
+    return [measure::worst $cases]
+}
 
+proc compliance_worst {} {
+    global folder compliance_from compliance_to output_voltage
+    set cases {}
+    foreach word {0 15 31} {
         foreach branch {0 1 2 3} {
             set table [measure::read_table [file join $folder compliance${branch}_$word]]
-            set sweep [lindex [dict values $table] 0]
+            set sweep [sweep_of $table]
             set current [measure::need $table i(vout$branch)]
-            lappend compliance_worst "code$word/iout$branch" \
+            lappend cases "code$word/iout$branch" \
                 [measure::variation_pct $sweep $current $compliance_from $compliance_to $output_voltage]
         }
     }
+    return [measure::worst $cases]
+}
 
-    lassign [measure::worst $supply_worst]     supply_place     supply_pct
-    lassign [measure::worst $compliance_worst] compliance_place compliance_pct
-    puts "supply worst at $supply_place, compliance worst at $compliance_place"
-    measure::emit supply_pct     $supply_pct
-    measure::emit compliance_pct $compliance_pct
+# A short or broken sweep prints a non-numeric figure, which fails its row
+# and leaves the other row to be judged.
+foreach figure {supply compliance} {
+    if {[catch {${figure}_worst} result]} {
+        puts stderr "hold_figures.tcl: $figure: $result"
+        measure::emit ${figure}_pct failed
+    } else {
+        lassign $result place value
+        puts "$figure worst at $place"
+        measure::emit ${figure}_pct $value
+    }
 }

@@ -24,6 +24,7 @@ measure::run {
         }
     }
 
+    set cycles [measure::need $raw done_cycles]
     measure::emit master_ok   [expr {$settled && $in_range}]
-    measure::emit done_cycles [measure::need $raw done_cycles]
+    measure::emit done_cycles $cycles
 }

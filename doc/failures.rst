@@ -1,0 +1,62 @@
+================================================
+olobias-trim design failures
+================================================
+
+Each entry gives what failed, its cause and the fix.
+
+1  Mirror ratio off by 80%
+==========================
+
+A W=3 unit read 3.7 nA against the 2.0 nA that a W=150 master device set. The
+kit bins pfet_01v8 by width, and the two widths fell in different bins with
+different thresholds. Every mirror device is now drawn as fingers of the unit
+width (nf), so all of them share one bin.
+
+2  Master current followed the supply
+=====================================
+
+The uncascoded beta multiplier moved 2.7% over 1.62 to 1.98 V, mostly from
+DIBL in MN2 whose drain followed vdd. The PMOS pair now has cascodes on pcasc
+and the NMOS pair a stacked cascode, so the current moves 0.03%.
+
+3  NaN at zero supply in the ss corner
+======================================
+
+Every power-up failed at ss with 'timestep too small' at the first time point.
+The kit's ss model of a W=0.42 L=20 nfet evaluates to NaN at zero bias. The
+start-up pull devices now use L=15.
+
+4  Output currents rang by 1.5%
+===============================
+
+With trapezoidal integration the currents in the output sources rang from
+step to step. The benches run with Gear integration.
+
+5  Slow settling of pbias
+=========================
+
+With a W=3 L=10 unit the master was still 0.9% off at the reset release,
+because the bases load pbias with four times the trim units' gate. The unit
+is now W=2 L=8.
+
+6  Held codes missed the calibrated currents by 0.1%
+====================================================
+
+Gating the copy off at done kicks pbias and the outputs dip by 1.3%, which
+recovers with a time constant near 40 us. The calibrated currents were read
+two cycles after done, before the recovery. The window is now about ten
+cycles after done.
+
+7  Reference copy 6% low
+========================
+
+The copy's lower device sat at a drain of 0.17 V against the master diode's
+0.475 V, and was a single 16 um finger against the diode's 8 um. The copy is
+now two 8 um fingers, fed from a stronger NMOS cascode bias, and 4% wider to
+make up for the remaining DIBL.
+
+8  Hold sweeps took seven minutes
+=================================
+
+Every point of a .dc sweep needed gmin stepping, because the master has a
+second, zero-current solution. The sweeps now use 0.03 V and 0.05 V steps.
