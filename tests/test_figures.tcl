@@ -332,15 +332,5 @@ proc test_hold_no_supply {} {
 # ----------------------------------------------------------------------------
 # Runner
 # ----------------------------------------------------------------------------
-set passed 0
-set failed 0
-foreach test [lsort [info procs test_*]] {
-    if {[catch {$test} message]} {
-        incr failed
-        puts stderr "FAIL $test: $message"
-    } else {
-        incr passed
-    }
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+source [file join [file dirname [file normalize [info script]]] runner.tcl]
+run_tests
