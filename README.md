@@ -34,9 +34,8 @@ switched off once calibration is done.
 The table below gives the worst figure of each row over the corners and seeds
 that the row names. Every figure is from the transistor-level schematic, with
 junction areas and estimated wire loads, in the `signoff run` of
-signoff/olobias_trim.toml on commit b556bc6 (drift from `signoff sim ... drift
---samples 2` on the same circuit). No block is drawn yet, so no figure is from
-an extracted layout.
+signoff/olobias_trim.toml that `.ci/run` made on a clean clone of commit
+a77b48b. No block is drawn yet, so no figure is from an extracted layout.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -44,7 +43,7 @@ an extracted layout.
 | Output error against the copy | at most 1.5% | 0.46% | typical |
 | Spread, each corner, 3 seeds | at most 1.5% | 0.99% | typical seed 3 |
 | Spread, ten seeds at typical | at most 1.5% | 0.99% | typical seed 3 |
-| Spread at 0 and 70 C, codes held | at most 3% | 0.72% | typical seed 2 |
+| Spread at 0 and 70 C, codes held | at most 3% | 0.99% | typical seed 3 |
 | Spread before calibration | reported | 0.82% | typical |
 | Least output | at least 130 nA | 137.8 nA | slow_cold seed 2 |
 | Greatest output | at most 300 nA | 288.4 nA | fast_hot seed 3 |
@@ -107,6 +106,11 @@ the nearest code. done rises 28 cycles after the reset is released, and codes
 then hold while the copy, the reference ladder and the latch clock are off.
 Branches hold code 15 until they are calibrated.
 
+The search with addition-only current comparison follows A. S. C. de Menezes,
+*Ultra-fast analog-to-digital conversion in current, in bipolar technology: a
+new proposal* (doctoral thesis, State University of Campinas, 1990, in
+Portuguese), sections 2.2 and 2.3.
+
 ## 5  Benches
 
 Every deck is a plain ngspice deck in benches/ and holds the same top and
@@ -134,8 +138,11 @@ doc/failures.rst).
 
 One calibration run at typical takes about 63 CPU seconds on one thread
 (`signoff sim signoff/olobias_trim.toml cal --corner typical --samples 0`),
-against a budget of 90 s. The whole `signoff run` took 7.5 minutes on 8 cores
-and 53 CPU minutes.
+against a budget of 90 s. The whole CI run (`.ci/run` on a clean clone of
+commit a77b48b, tests and `signoff run`) took 7 minutes 21 seconds on 8
+cores and 51 CPU minutes. The sign-off makes 35 calibrations (19 cal, 6
+startup and 10 in the drift bench), 3 hold runs of about 1.6 minutes each, and
+short psrr and loop runs.
 
 ## 7  Files
 
