@@ -35,7 +35,7 @@ step to step. The benches run with Gear integration.
 5  Slow settling of pbias
 =========================
 
-With a W=3 L=10 unit the master was still 0.9% off at the reset release,
+With a W=3 L=10 unit the master was still 0.7% off at the reset release,
 because the bases load pbias with four times the trim units' gate. The unit
 is now W=2 L=8.
 
@@ -51,9 +51,10 @@ cycles after done.
 ========================
 
 The copy's lower device sat at a drain of 0.17 V against the master diode's
-0.475 V, and was a single 16 um finger against the diode's 8 um. The copy is
-now two 8 um fingers, fed from a stronger NMOS cascode bias, and 4% wider to
-make up for the remaining DIBL.
+0.475 V, and was a single 16 um finger against the diode's 8 um. Its NMOS
+cascode bias now carries one master current, which lifts that drain to about
+0.26 V, and the copy is two fingers of 8.3 um, 4% wider than the diode, which
+makes up for the remaining DIBL.
 
 8  Hold sweeps took seven minutes
 =================================
