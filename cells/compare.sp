@@ -8,7 +8,7 @@
 * Reference copy and half-step sink
 * ----------------------------------------------------------------------------
 * The bottom device is two fingers of the master's W=8 L=4 diode, 4% wider,
-* because its drain sits near 0.26 V against the diode's 0.475 V and DIBL
+* because its drain sits near 0.17 V against the diode's 0.475 V and DIBL
 * takes that much. It then sinks twice the master current at typical.
 Xcopy_low   copy_mid  nbias  vss       vss  sky130_fd_pr__nfet_01v8  w=16.6  l=4  nf=2  ad=4.81  as=4.81  pd=34.36  ps=34.36
 Xcopy_casc  cal       ncasc  copy_mid  vss  sky130_fd_pr__nfet_01v8  w=16  l=1  nf=2  ad=4.64  as=4.64  pd=33.16  ps=33.16

@@ -50,11 +50,11 @@ cycles after done.
 7  Reference copy 6% low
 ========================
 
-The copy's lower device sat at a drain of 0.17 V against the master diode's
+The copy's lower device sat at a drain of 0.1 V against the master diode's
 0.475 V, and was a single 16 um finger against the diode's 8 um. Its NMOS
-cascode bias now carries one master current, which lifts that drain to about
-0.26 V, and the copy is two fingers of 8.3 um, 4% wider than the diode, which
-makes up for the remaining DIBL.
+cascode bias now carries one master current, which lifts that drain to
+0.17 V at typical, and the copy is two fingers of 8.3 um, 4% wider than the
+diode, which makes up for the remaining DIBL.
 
 8  Hold sweeps took seven minutes
 =================================
