@@ -61,3 +61,26 @@ diode, which makes up for the remaining DIBL.
 
 Every point of a .dc sweep needed gmin stepping, because the master has a
 second, zero-current solution. The sweeps now use 0.03 V and 0.05 V steps.
+
+9  Latch decisions stalled near balance
+=======================================
+
+With ngspice's default charge tolerance the latch sat at its balance point for
+several microseconds at fast_hot, and inputs within about 6 mV of balance were
+decided either way. The default tolerance hides the latch's femtofarad nodes
+from step control. Every bench now runs with chgtol=1e-16.
+
+10  Half-step sink rejected at ss
+=================================
+
+A single long W=0.42 nfet for the half step failed the kit's ss model check
+(Pclm not positive), and one W=1 device would need a length beyond the model's
+range. The sink is a stack of four W=1 L=14 devices.
+
+11  Held codes drew other mismatch
+==================================
+
+The drift bench's held codes at 27 C missed the calibrated currents by 0.58%
+on mismatch seeds. The held decks placed the harness cells ahead of the IP, and
+the kit draws mismatch per instance in netlist order, so the IP got other
+draws. Every deck now places the IP first.
