@@ -96,15 +96,12 @@ proc deck_head {title} {
 # Held-code deck
 # ----------------------------------------------------------------------------
 # Power-up with the codes held, then the outputs averaged once the master has
-# settled. The codes follow held.sp's defaults, since the last .param wins.
+# settled. The IP comes first for its mismatch draws, and the codes follow
+# held.sp's defaults, because the last .param wins.
 proc held_deck {celsius words} {
     global folder
     set text [deck_head "olobias-trim held codes at $celsius C"]
     append text ".include [file join $folder harness.sp]\n"
-    set held [file join $folder held.sp]
-    foreach branch {0 1 2 3} word $words {
-        append held "\n.param word$branch = $word"
-    }
     append text ".temp $celsius\n"
     append text ".param rtemp = [rtemp $celsius]\n"
     append text {
@@ -112,7 +109,12 @@ xdut vdd 0 iout0 iout1 iout2 iout3 sel0 sel1 sel2 sel3
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 + copy_en sa_clk cmp olobias_trim
-.include HELD
+}
+    append text ".include [file join $folder held.sp]\n"
+    foreach branch {0 1 2 3} word $words {
+        append text ".param word$branch = $word\n"
+    }
+    append text {
 vvdd   vdd   0 pwl(0 0 10u {vdd})
 vout0  iout0 0 pwl(0 0 10u 0.6)
 vout1  iout1 0 pwl(0 0 10u 0.6)
@@ -134,7 +136,7 @@ print held0 held1 held2 held3 > held_raw.txt
 .endc
 .end
 }
-    return [string map [list HELD $held] $text]
+    return $text
 }
 
 proc held_currents {celsius words} {
