@@ -5,9 +5,10 @@ CONFIG   := signoff/olobias_trim.toml
 BUILD    := build
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all cal test test-measure test-figures test-sequencer test-cosim clean
+.PHONY: all cal layout test test-measure test-figures test-sequencer test-cosim \
+        crossings mismatch-typical mismatch-corners clean
 
-all: $(BUILD)/sequencer.vvp
+all: $(BUILD)/sequencer.vvp layout
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim
@@ -22,10 +23,43 @@ $(BUILD):
 	mkdir -p $@
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/dist_mirror.gds $(BUILD)/layout/trim_array.gds
+
+# Each script draws its cell in the current folder and writes CELL.gds there.
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
+	test -s $@
+
+# ----------------------------------------------------------------------------
 # Calibration at typical
 # ----------------------------------------------------------------------------
 cal: all
 	signoff sim $(CONFIG) cal --corner typical
+
+# ----------------------------------------------------------------------------
+# Recorded runs outside CI
+# ----------------------------------------------------------------------------
+# Their results are kept in doc/runs.rst. Each seed base differs from the
+# one that CI draws.
+JOBS := 4
+
+crossings: all
+	signoff sim benches/crossings.toml loop psrr hold cal -j $(JOBS) --samples 0 \
+	    --corner slow_cold,fast_hot_low,slow_passives_low,fast_passives_high \
+	    --out $(BUILD)/crossings
+
+mismatch-typical: all
+	signoff sim $(CONFIG) cal --corner typical --samples 50 --seed 7 -j $(JOBS) \
+	    --out $(BUILD)/mismatch_typical
+
+mismatch-corners: all
+	signoff sim $(CONFIG) cal --corner slow_cold,fast_hot --samples 16 --seed 11 -j $(JOBS) \
+	    --out $(BUILD)/mismatch_corners
 
 # ----------------------------------------------------------------------------
 # Tests

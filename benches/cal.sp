@@ -60,8 +60,8 @@ cdone  done  0 20f
 
 .control
 save i(vvdd) i(vout0) i(vout1) i(vout2) i(vout3) done
-+ @m.xdut.xmaster.xcore.xmp2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xcompare.xcopy_low.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xmaster.xcore.xmp2b.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xcompare.xcopy_casc.msky130_fd_pr__nfet_01v8[id]
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 tran 100n $&finish 0 1u uic
@@ -77,22 +77,24 @@ let done_cycles = (t_done - release)/period
 * Windows
 * ----------------------------------------------------------------------------
 * Untrimmed outputs are read just before the reset is released, calibrated
-* ones in the last two cycles, about ten after done, once the kick that
-* gating the copy gives pbias has settled. The copy, latch and logic are idle.
-let pre_from  = release - 2*period
-let pre_to    = release - 2u
-let post_from = finish - 2*period
-let post_to   = finish
-let copy_from = t_done - period
-let copy_to   = t_done - 1u
+* ones in the last two cycles, where the copy, latch and logic are idle. The
+* copy is read during the last decision, which ends two cycles before done.
+let pre_from   = release - 2*period
+let pre_to     = release - 2u
+let post_from  = finish - 2*period
+let post_to    = finish
+let copy_from  = t_done - 3*period
+let copy_to    = t_done - 2*period - 1u
+let ready_from = t_done
+let end_from   = finish - 2u
 
 let i_out0 = i(vout0)
 let i_out1 = i(vout1)
 let i_out2 = i(vout2)
 let i_out3 = i(vout3)
 let i_supply = -i(vvdd)
-let i_copy = @m.xdut.xcompare.xcopy_low.msky130_fd_pr__nfet_01v8[id]
-let i_master = @m.xdut.xmaster.xcore.xmp2.msky130_fd_pr__pfet_01v8[id]
+let i_copy = @m.xdut.xcompare.xcopy_casc.msky130_fd_pr__nfet_01v8[id]
+let i_master = @m.xdut.xmaster.xcore.xmp2b.msky130_fd_pr__pfet_01v8[id]
 
 meas tran pre0  avg i_out0 from=$&pre_from to=$&pre_to
 meas tran pre1  avg i_out1 from=$&pre_from to=$&pre_to
@@ -102,6 +104,21 @@ meas tran post0 avg i_out0 from=$&post_from to=$&post_to
 meas tran post1 avg i_out1 from=$&post_from to=$&post_to
 meas tran post2 avg i_out2 from=$&post_from to=$&post_to
 meas tran post3 avg i_out3 from=$&post_from to=$&post_to
+
+* outputs from the done edge on
+meas tran high0 max i_out0 from=$&ready_from to=$&finish
+meas tran high1 max i_out1 from=$&ready_from to=$&finish
+meas tran high2 max i_out2 from=$&ready_from to=$&finish
+meas tran high3 max i_out3 from=$&ready_from to=$&finish
+meas tran low0  min i_out0 from=$&ready_from to=$&finish
+meas tran low1  min i_out1 from=$&ready_from to=$&finish
+meas tran low2  min i_out2 from=$&ready_from to=$&finish
+meas tran low3  min i_out3 from=$&ready_from to=$&finish
+meas tran end0  avg i_out0 from=$&end_from to=$&finish
+meas tran end1  avg i_out1 from=$&end_from to=$&finish
+meas tran end2  avg i_out2 from=$&end_from to=$&finish
+meas tran end3  avg i_out3 from=$&end_from to=$&finish
+
 meas tran supply avg i_supply from=$&post_from to=$&post_to
 meas tran copy avg i_copy from=$&copy_from to=$&copy_to
 meas tran master_release find i_master at=$&release
@@ -116,6 +133,6 @@ let word1 = (code5[last] gt half) + 2*(code6[last] gt half) + 4*(code7[last] gt 
 let word2 = (code10[last] gt half) + 2*(code11[last] gt half) + 4*(code12[last] gt half) + 8*(code13[last] gt half) + 16*(code14[last] gt half)
 let word3 = (code15[last] gt half) + 2*(code16[last] gt half) + 4*(code17[last] gt half) + 8*(code18[last] gt half) + 16*(code19[last] gt half)
 
-print done_cycles pre0 pre1 pre2 pre3 post0 post1 post2 post3 supply copy master_release master_end word0 word1 word2 word3 > cal_raw.txt
+print done_cycles pre0 pre1 pre2 pre3 post0 post1 post2 post3 high0 high1 high2 high3 low0 low1 low2 low3 end0 end1 end2 end3 supply copy master_release master_end word0 word1 word2 word3 > cal_raw.txt
 .endc
 .end

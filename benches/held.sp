@@ -1,13 +1,17 @@
 * ============================================================================
 * held.sp  static sequencer levels through the harness buffers
 * ============================================================================
-* Included by the decks that hold codes. word0 to word3 are the branch codes,
-* and every other sequencer output sits at its idle level after calibration.
+* Included by the decks that hold codes. word0 to word3 are the branch codes.
+* Every other sequencer output sits at its idle level after calibration,
+* unless a deck sets selected (one bit a branch) and copy to hold the
+* calibration's operating point.
 
-.param word0 = 15
-.param word1 = 15
-.param word2 = 15
-.param word3 = 15
+.param word0    = 15
+.param word1    = 15
+.param word2    = 15
+.param word3    = 15
+.param selected = 0
+.param copy     = 0
 
 * ----------------------------------------------------------------------------
 * Code bits
@@ -36,11 +40,11 @@ vd_code19  d_code19  0 {vdd*(floor(word3/16)-2*floor(word3/32))}
 * ----------------------------------------------------------------------------
 * Idle controls
 * ----------------------------------------------------------------------------
-vd_sel0     d_sel0     0 0
-vd_sel1     d_sel1     0 0
-vd_sel2     d_sel2     0 0
-vd_sel3     d_sel3     0 0
-vd_copy_en  d_copy_en  0 0
+vd_sel0     d_sel0     0 {vdd*(floor(selected/1)-2*floor(selected/2))}
+vd_sel1     d_sel1     0 {vdd*(floor(selected/2)-2*floor(selected/4))}
+vd_sel2     d_sel2     0 {vdd*(floor(selected/4)-2*floor(selected/8))}
+vd_sel3     d_sel3     0 {vdd*(floor(selected/8)-2*floor(selected/16))}
+vd_copy_en  d_copy_en  0 {vdd*copy}
 vd_sa_clk   d_sa_clk   0 0
 vd_done     d_done     0 0
 

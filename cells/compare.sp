@@ -5,22 +5,35 @@
 .subckt compare vdd vss nbias ncasc copy_en sa_clk cal cmp
 
 * ----------------------------------------------------------------------------
+* Copy gate
+* ----------------------------------------------------------------------------
+* The copy is switched at its gate, so that no drain on nbias swings when
+* calibration ends. The dummy takes back the pass device's channel charge.
+Xgate_pass   nbias      copy_en     copy_gate  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xgate_dummy  nbias      enable_bar  nbias      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xgate_off    copy_gate  enable_bar  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* ----------------------------------------------------------------------------
 * Reference copy and half-step sink
 * ----------------------------------------------------------------------------
-* The bottom device is two fingers of the master's W=8 L=4 diode, 4% wider,
-* because its drain sits near 0.17 V against the diode's 0.475 V and DIBL
-* takes that much. It then sinks twice the master current at typical.
-Xcopy_low   copy_mid  nbias  vss       vss  sky130_fd_pr__nfet_01v8  w=16.6  l=4  nf=2  ad=4.81  as=4.81  pd=34.36  ps=34.36
-Xcopy_casc  cal       ncasc  copy_mid  vss  sky130_fd_pr__nfet_01v8  w=16  l=1  nf=2  ad=4.64  as=4.64  pd=33.16  ps=33.16
+* The copy is two replicas of the master's MN2 and its resistor, so it
+* carries twice the resistor leg's current, the current that pbias (and so
+* every branch) follows. A mirror of MN1 would instead carry MP1's current and
+* add the master's PMOS mismatch to the copy. The degeneration also divides
+* the replica's own offset by 1 + ln K.
+Xcopy_low   copy_mid  copy_gate  copy_src  vss  sky130_fd_pr__nfet_01v8  w=128  l=8  nf=16  ad=37.12  as=37.12  pd=265.28  ps=265.28
+Xcopy_ra    copy_src  vss        vss  sky130_fd_pr__res_xhigh_po  w=0.69  l={150*rtemp}
+Xcopy_rb    copy_src  vss        vss  sky130_fd_pr__res_xhigh_po  w=0.69  l={150*rtemp}
+Xcopy_casc  cal       ncasc      copy_mid  vss  sky130_fd_pr__nfet_01v8  w=16  l=1  nf=2  ad=4.64  as=4.64  pd=33.16  ps=33.16
 
 * A two-hundredth of the copy needs W/L near 0.02. One W=1 device would need L
 * beyond the 20 um model range, and long W=0.42 devices shift in threshold and
 * fail the ss model check, so four W=1 L=14 devices are stacked.
-Xhalf_1     half_1    nbias  vss       vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
-Xhalf_2     half_2    nbias  half_1    vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
-Xhalf_3     half_3    nbias  half_2    vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
-Xhalf_4     half_mid  nbias  half_3    vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
-Xhalf_casc  cal       ncasc  half_mid  vss  sky130_fd_pr__nfet_01v8  w=1  l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xhalf_1     half_1    copy_gate  vss       vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xhalf_2     half_2    copy_gate  half_1    vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xhalf_3     half_3    copy_gate  half_2    vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xhalf_4     half_mid  copy_gate  half_3    vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xhalf_casc  cal       ncasc      half_mid  vss  sky130_fd_pr__nfet_01v8  w=1  l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * Reference ladder

@@ -9,18 +9,25 @@
 * ----------------------------------------------------------------------------
 * Beta multiplier, K = 4
 * ----------------------------------------------------------------------------
-* PMOS mirror at 50 trim units a side (unit pfet W=2 L=8, 1.9 nA); the
-* fingers keep the unit width so that every mirror device shares one model bin
-XMP1  p1    pbias vdd   vdd sky130_fd_pr__pfet_01v8 W=100 L=8 nf=50 ad=29 as=29 pd=229 ps=229
-XMP2  p2    pbias vdd   vdd sky130_fd_pr__pfet_01v8 W=100 L=8 nf=50 ad=29 as=29 pd=229 ps=229
-XMC1  ncas  pcasc p1    vdd sky130_fd_pr__pfet_01v8 W=50  L=1  nf=50 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMC2  pbias pcasc p2    vdd sky130_fd_pr__pfet_01v8 W=50  L=1  nf=50 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* Each side is 2-by-2 composites of the W=2 L=2 mirror finger, strapped into
+* two series devices of 108 fingers (864 um2, 0.6% sigma a side). 54 of them
+* rather than 50 make a trim unit 1% of the copy, because a 4-by-4 unit
+* carries about 9% more than a 2-by-2 one in the kit's model. MP2 is the
+* diode that every branch mirrors.
+XMP1a p1a   pbias vdd   vdd sky130_fd_pr__pfet_01v8 W=216 L=2 nf=108 ad=62.64 as=62.64 pd=494.64 ps=494.64
+XMP1b p1    pbias p1a   vdd sky130_fd_pr__pfet_01v8 W=216 L=2 nf=108 ad=62.64 as=62.64 pd=494.64 ps=494.64
+XMP2a p2a   pbias vdd   vdd sky130_fd_pr__pfet_01v8 W=216 L=2 nf=108 ad=62.64 as=62.64 pd=494.64 ps=494.64
+XMP2b p2    pbias p2a   vdd sky130_fd_pr__pfet_01v8 W=216 L=2 nf=108 ad=62.64 as=62.64 pd=494.64 ps=494.64
+XMC1  ncas  pcasc p1    vdd sky130_fd_pr__pfet_01v8 W=50  L=1 nf=50  ad=14.5 as=14.5 pd=129 ps=129
+XMC2  pbias pcasc p2    vdd sky130_fd_pr__pfet_01v8 W=50  L=1 nf=50  ad=14.5 as=14.5 pd=129 ps=129
 
-* NMOS pair under a stacked cascode, so that neither drain follows vdd
-XMN3  ncas  ncas  nbias vss sky130_fd_pr__nfet_01v8 W=16  L=1  nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN4  pbias ncas  m2    vss sky130_fd_pr__nfet_01v8 W=16  L=1  nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN1  nbias nbias vss   vss sky130_fd_pr__nfet_01v8 W=8   L=4  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMN2  m2    gate  rsrc  vss sky130_fd_pr__nfet_01v8 W=32  L=4  nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* NMOS pair under a stacked cascode, so that neither drain follows vdd. The
+* pair's offset sits against n UT ln K (about 47 mV): 128 and 512 um2 hold it
+* to 0.33 mV sigma, 0.5% of the current.
+XMN3  ncas  ncas  nbias vss sky130_fd_pr__nfet_01v8 W=16  L=1 nf=1  ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN4  pbias ncas  m2    vss sky130_fd_pr__nfet_01v8 W=16  L=1 nf=1  ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN1  nbias nbias vss   vss sky130_fd_pr__nfet_01v8 W=16  L=8 nf=2  ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMN2  m2    gate  rsrc  vss sky130_fd_pr__nfet_01v8 W=64  L=8 nf=8  ad=18.56 as=18.56 pd=132.64 ps=132.64
 * n UT ln(K) / R sets 95 nA
 XR1   rsrc  vss   vss  sky130_fd_pr__res_xhigh_po w=0.69 l={150*rtemp}
 

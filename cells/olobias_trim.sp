@@ -17,7 +17,7 @@
 * Bias core
 * ----------------------------------------------------------------------------
 Xmaster   vdd vss pbias nbias pcasc master
-Xcascode  vdd vss pbias nbias copy_en pcasc ncasc cascode_bias
+Xcascode  vdd vss pbias nbias pcasc ncasc cascode_bias
 Xmirror   vdd pbias pcasc base0 base1 base2 base3 dist_mirror
 
 * ----------------------------------------------------------------------------

@@ -16,6 +16,7 @@ module sequencer (
 );
 
   localparam int          WAIT_CYCLES = 2;
+  localparam int          DONE_DELAY  = 2;
   localparam logic [4:0]  UNTRIMMED   = 5'b01111;
   localparam logic [4:0]  FIRST_TRIAL = 5'b10000;
   localparam logic [1:0]  LAST_BRANCH = 2'd3;
@@ -23,6 +24,7 @@ module sequencer (
   typedef enum logic [1:0] {
     WAITING,
     SEARCHING,
+    RELEASING,
     FINISHED
   } state_t;
 
@@ -100,11 +102,11 @@ module sequencer (
             trial        <= trial >> 1;
             if (trial[0]) begin
               if (branch == LAST_BRANCH) begin
-                state    <= FINISHED;
-                sel      <= '0;
-                copy_en  <= 1'b0;
-                sa_en    <= 1'b0;
-                done     <= 1'b1;
+                state      <= RELEASING;
+                wait_count <= '0;
+                sel        <= '0;
+                copy_en    <= 1'b0;
+                sa_en      <= 1'b0;
               end else begin
                 branch            <= next_branch;
                 trial             <= FIRST_TRIAL;
@@ -116,9 +118,18 @@ module sequencer (
           end
         end
 
+        // The outputs settle from the mode change before done rises.
+        RELEASING: begin
+          if (wait_count == 2'(DONE_DELAY - 1)) begin
+            state <= FINISHED;
+            done  <= 1'b1;
+          end else begin
+            wait_count <= wait_count + 2'd1;
+          end
+        end
+
         FINISHED: ;
 
-        default: state <= FINISHED;
       endcase
     end
   end

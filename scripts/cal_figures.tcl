@@ -8,9 +8,19 @@ measure::run {
 
     set before {}
     set after  {}
+    set highs  {}
+    set lows   {}
+    set finals {}
     foreach branch {0 1 2 3} {
         lappend before [measure::need $raw pre$branch]
         lappend after  [measure::need $raw post$branch]
+    }
+
+    # outputs from the done edge to the end of the run
+    foreach branch {0 1 2 3} {
+        lappend highs  [measure::need $raw high$branch]
+        lappend lows   [measure::need $raw low$branch]
+        lappend finals [measure::need $raw end$branch]
     }
     set copy   [measure::need $raw copy]
     set supply [measure::need $raw supply]
@@ -29,7 +39,8 @@ measure::run {
         iout_min_na        [expr {[tcl::mathfunc::min {*}$after] * 1e9}] \
         iout_max_na        [expr {[tcl::mathfunc::max {*}$after] * 1e9}] \
         iq_ua              [expr {($supply - $delivered) * 1e6}] \
-        done_cycles        $cycles]
+        done_cycles        $cycles \
+        ready_error_pct    [measure::excursion_pct $highs $lows $finals]]
 
     # nothing is printed until every figure is known
     dict for {name value} $figures {

@@ -300,6 +300,33 @@ proc measure::worst_error_pct {values references} {
     return $worst
 }
 
+# Worst excursion of each output from its final value, over a window in which
+# the output's highest and lowest values are known
+proc measure::excursion_pct {highs lows finals} {
+    set highs  [numbers $highs "excursion_pct highs"]
+    set lows   [numbers $lows "excursion_pct lows"]
+    set finals [numbers $finals "excursion_pct finals"]
+    set count [llength $finals]
+    if {$count == 0} {
+        error "excursion_pct: no values"
+    }
+    if {[llength $highs] != $count || [llength $lows] != $count} {
+        error "excursion_pct: [llength $highs] highs and [llength $lows] lows for $count finals"
+    }
+    set worst 0.0
+    foreach high $highs low $lows final $finals {
+        if {$final <= 0} {
+            error "excursion_pct: final value $final is not positive"
+        }
+        if {$low > $high} {
+            error "excursion_pct: low $low above high $high"
+        }
+        set worst [expr {max($worst, abs($high / $final - 1.0) * 100.0,
+                                     abs($low / $final - 1.0) * 100.0)}]
+    }
+    return $worst
+}
+
 proc measure::variation_pct {xs ys from to xnom} {
     check_sweep $xs $from $to
     set ys [numbers $ys "variation_pct y"]

@@ -60,7 +60,9 @@ proc table_text {names rows} {
 # ----------------------------------------------------------------------------
 # Calibration results
 # ----------------------------------------------------------------------------
-proc raw {done pre post supply copy release end} {
+# Each output's highest and lowest value after done are given as factors of
+# its final value, which is the calibrated one.
+proc raw {done pre post supply copy release end {highs {1 1 1 1}} {lows {1 1 1 1}}} {
     set values [list done_cycles $done]
     foreach branch {0 1 2 3} value $pre {
         lappend values pre$branch $value
@@ -71,6 +73,10 @@ proc raw {done pre post supply copy release end} {
     lappend values supply $supply copy $copy master_release $release master_end $end
     foreach branch {0 1 2 3} word {11 12 13 14} {
         lappend values word$branch $word
+    }
+    foreach branch {0 1 2 3} value $post high $highs low $lows {
+        lappend values high$branch [expr {$value * $high}] \
+            low$branch [expr {$value * $low}] end$branch $value
     }
     return $values
 }
@@ -86,12 +92,15 @@ proc replaced {values name value} {
 
 # known answers, worked out in test_figures.tcl
 set worst_first [raw 28.25 {1.76e-7 2.24e-7 2.06e-7 1.94e-7} \
-    {1.92e-7 1.952e-7 1.95e-7 2.018e-7} 1.5e-6 2.0e-7 9.62e-8 9.6e-8]
+    {1.92e-7 1.952e-7 1.95e-7 2.018e-7} 1.5e-6 2.0e-7 9.62e-8 9.6e-8 \
+    {1.0 1.001 1.0 1.003} {0.994 1.0 0.998 1.0}]
 write_raw cal_worst_first $worst_first
 write_raw cal_worst_last [raw 27.5 {2.24e-7 2.06e-7 1.94e-7 1.76e-7} \
-    {2.018e-7 1.95e-7 1.952e-7 1.92e-7} 1.2e-6 2.0e-7 9.62e-8 9.6e-8]
+    {2.018e-7 1.95e-7 1.952e-7 1.92e-7} 1.2e-6 2.0e-7 9.62e-8 9.6e-8 \
+    {1.003 1.0 1.001 1.0} {1.0 0.998 1.0 0.994}]
 write_raw cal_worst_high [raw 30 {2.28e-7 2.62e-7 2.46e-7 2.64e-7} \
-    {2.45e-7 2.6e-7 2.525e-7 2.425e-7} 1.8e-6 2.5e-7 1.21e-7 1.2e-7]
+    {2.45e-7 2.6e-7 2.525e-7 2.425e-7} 1.8e-6 2.5e-7 1.21e-7 1.2e-7 \
+    {1.008 1.0 1.0 1.0} {0.995 1.0 1.0 1.0}]
 
 # damaged results
 set lines [split [raw_text $worst_first] \n]
@@ -105,6 +114,7 @@ write_text [file join [folder cal_garbled] cal_raw.txt] \
 
 write_raw cal_nan              [replaced $worst_first post2 nan]
 write_raw cal_no_done_cycles   [without $worst_first done_cycles]
+write_raw cal_no_low           [without $worst_first low2]
 
 # ----------------------------------------------------------------------------
 # Start-up results

@@ -6,13 +6,15 @@
 
 // Edge numbering: edge 0 is the first rising clk edge at which rst_n is high,
 // so the first synchroniser flop captures the release there and the second
-// one at edge 1. Edges 2 and 3 are the wait cycles, branch k starts at edge
-// 4 + 6k and done must rise at edge 28, that is 28 rising edges after edge 0.
+// one at edge 1. Edges 2 and 3 are the wait cycles and branch k starts at edge
+// 4 + 6k. Edge 28 resolves branch 3's last bit and ends the comparison, and
+// done must rise two cycles later, at edge 30.
 
 module sequencer_tb;
 
   localparam realtime    HALF_PERIOD = 15259ns;   // 32.768 kHz
-  localparam int         DONE_EDGE   = 28;
+  localparam int         END_EDGE    = 28;
+  localparam int         DONE_EDGE   = 30;
   localparam int         FIRST_START = 4;
   localparam int         BRANCH_LEN  = 6;
   localparam int         STROBES     = 26;        // edges 2 to 27 enable sa_clk
@@ -177,6 +179,7 @@ module sequencer_tb;
     int          hold_errors;
     int          done_edge;
     int          strobes_at_done;
+    logic [19:0] steady_code;
     int          start;
     int          n;
     int          k;
@@ -194,6 +197,7 @@ module sequencer_tb;
     done_edge       = -1;
     final_code      = '0;
     strobes_at_done = 0;
+    steady_code     = '0;
 
     release_reset();
     strobe_count = 0;
@@ -203,7 +207,7 @@ module sequencer_tb;
       #1ns;
 
       // sel schedule
-      if (n >= FIRST_START && n < DONE_EDGE)
+      if (n >= FIRST_START && n < END_EDGE)
         expected_sel = 4'b0001 << ((n - FIRST_START) / BRANCH_LEN);
       else
         expected_sel = '0;
@@ -220,7 +224,7 @@ module sequencer_tb;
       end
       if (done !== (n >= DONE_EDGE))
         done_errors++;
-      if (copy_en !== (n < DONE_EDGE))
+      if (copy_en !== (n < END_EDGE))
         copy_errors++;
 
       // codes before and at each branch start
@@ -232,15 +236,18 @@ module sequencer_tb;
           code_errors++;
       end
 
-      // codes, sel and sa_clk after done
-      if (n > DONE_EDGE && (code !== final_code || sel !== '0 || sa_clk !== 1'b0))
+      // codes, sel, copy_en and sa_clk steady from the cycle before done
+      if (n == DONE_EDGE - 1)
+        steady_code = code;
+      if (n >= DONE_EDGE - 1 &&
+          (code !== steady_code || sel !== '0 || copy_en !== 1'b0 || sa_clk !== 1'b0))
         hold_errors++;
 
       if (n == stop_edge)
         break;
     end
 
-    if (stop_edge >= 0 && stop_edge < DONE_EDGE) begin
+    if (stop_edge >= 0 && stop_edge < END_EDGE) begin
       check(sel_errors == 0 && code_errors == 0 && copy_errors == 0,
             {name, ": schedule up to the reset"});
       return;
@@ -249,12 +256,13 @@ module sequencer_tb;
     check(sel_errors == 0,  {name, ": sel one-hot on schedule, 6 cycles a branch"});
     check(done_edge == DONE_EDGE && done_errors == 0,
           $sformatf("%s: done rises at edge %0d (seen at %0d)", name, DONE_EDGE, done_edge));
-    check(copy_errors == 0, {name, ": copy_en high until done, low after"});
+    check(copy_errors == 0, {name, ": copy_en high until the last decision, low after"});
     check(code_errors == 0, {name, ": codes untrimmed until their branch starts"});
     check(strobes_at_done == STROBES && strobe_count == STROBES,
           $sformatf("%s: %0d strobes before done and none after (seen %0d, %0d)",
                     name, STROBES, strobes_at_done, strobe_count));
-    check(hold_errors == 0, {name, ": codes hold, sel and sa_clk low after done"});
+    check(hold_errors == 0,
+          {name, ": codes hold, sel, copy_en and sa_clk low from the cycle before done"});
 
     for (k = 0; k < 4; k++)
       check(final_code[5*k +: 5] == 5'(expected_code(target[k])),

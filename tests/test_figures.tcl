@@ -169,7 +169,8 @@ proc expect_row_failed {result broken good value pattern} {
 # ----------------------------------------------------------------------------
 # Outputs 192, 195.2, 195 and 201.8 nA against a copy of 200 nA: the low one
 # is 4 % off and the high one 0.9 %, so a lost sign gives 0.9. Their mean is
-# 196 nA and their sum 784 nA, so 1.5 uA of supply leaves 0.716 uA.
+# 196 nA and their sum 784 nA, so 1.5 uA of supply leaves 0.716 uA. After
+# done the first output dips 0.6 % and the last rises 0.3 %.
 proc test_cal_worst_first {} {
     expect_figures [post cal_figures [case cal_worst_first]] {
         error_pct           4.0
@@ -179,10 +180,11 @@ proc test_cal_worst_first {} {
         iout_max_na         201.8
         iq_ua               0.716
         done_cycles         28.25
+        ready_error_pct     0.6
     }
 }
 
-# same outputs in reverse order, 1.2 uA of supply
+# same outputs in reverse order, 1.2 uA of supply, the dip on the last
 proc test_cal_worst_last {} {
     expect_figures [post cal_figures [case cal_worst_last]] {
         error_pct           4.0
@@ -192,11 +194,13 @@ proc test_cal_worst_last {} {
         iout_max_na         201.8
         iq_ua               0.416
         done_cycles         27.5
+        ready_error_pct     0.6
     }
 }
 
 # Outputs 245, 260, 252.5 and 242.5 nA against 250 nA: the worst is 4 % high
-# beside one 3 % low. Untrimmed 228 to 264 nA about a mean of 250 nA.
+# beside one 3 % low. Untrimmed 228 to 264 nA about a mean of 250 nA. After
+# done the first output rises 0.8 % and dips 0.5 %.
 proc test_cal_worst_high {} {
     expect_figures [post cal_figures [case cal_worst_high]] {
         error_pct           4.0
@@ -206,6 +210,7 @@ proc test_cal_worst_high {} {
         iout_max_na         260.0
         iq_ua               0.8
         done_cycles         30.0
+        ready_error_pct     0.8
     }
 }
 
@@ -227,6 +232,10 @@ proc test_cal_garbled {} {
 
 proc test_cal_nan {} {
     expect_rejected [post cal_figures [case cal_nan]] "cal_figures.tcl: *figure post2: \"nan\" is not a number"
+}
+
+proc test_cal_no_low {} {
+    expect_rejected [post cal_figures [case cal_no_low]] "cal_figures.tcl: need: no \"low2\"*"
 }
 
 proc test_cal_no_done_cycles {} {

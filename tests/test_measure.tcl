@@ -270,6 +270,22 @@ proc test_worst_error_pct {} {
     expect_error {measure::worst_error_pct {1 nan} 1}            "*not a number*"
 }
 
+proc test_excursion_pct {} {
+    # a 4% dip on the second output is the worst, whichever side it is on
+    expect_close [measure::excursion_pct {100 100.5} {99.5 96} {100 100}]      4.0
+    expect_close [measure::excursion_pct {100.5 100} {96 99.5} {100 100}]      4.0
+    expect_close [measure::excursion_pct {104 100} {100 99} {100 100}]         4.0
+    expect_close [measure::excursion_pct {100 104} {99 100} {100 100}]         4.0
+    expect_close [measure::excursion_pct {2.02e-7 1.9e-7} {2e-7 1.9e-7} {2e-7 1.9e-7}] 1.0
+    expect_close [measure::excursion_pct {100 100} {100 100} {100 100}]        0.0 0
+
+    expect_error {measure::excursion_pct {} {} {}}                  "*no values*"
+    expect_error {measure::excursion_pct {1 2} {1 2} {1 2 3}}       "*2 highs and 2 lows for 3 finals*"
+    expect_error {measure::excursion_pct {1 2} {1 2} {1 0}}         "*not positive*"
+    expect_error {measure::excursion_pct {1 2} {2 2} {1 2}}         "*low 2.0 above high 1.0*"
+    expect_error {measure::excursion_pct {1 nan} {1 1} {1 1}}       "*not a number*"
+}
+
 proc test_variation_pct {} {
     set supply {1.6 1.7 1.8 1.9 2.0}
     expect_close [measure::variation_pct $supply {95 98 100 101 99} 1.6 2.0 1.8]       6.0
