@@ -5,10 +5,10 @@ CONFIG   := signoff/olobias_trim.toml
 BUILD    := build
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all cal layout test test-measure test-figures test-sequencer test-cosim \
+.PHONY: all cal layout extracted pictures test test-measure test-merge test-figures test-sequencer test-cosim \
         crossings mismatch-typical mismatch-corners clean
 
-all: $(BUILD)/sequencer.vvp layout
+all: $(BUILD)/sequencer.vvp extracted
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim
@@ -35,11 +35,27 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
 	test -s $@
 
+# Magic's extraction has one device a finger. The merged netlist, which the
+# drawn blocks' configurations name, has one device a schematic device.
+DRAWN := dist_mirror trim_array
+
+extracted: $(DRAWN:%=$(BUILD)/merged/%.spice)
+
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds signoff/%.toml scripts/merge_fingers.tcl
+	signoff extract signoff/$*.toml -D merged= --to $(BUILD)/extracted $*
+	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/$*.spice $@
+
 # ----------------------------------------------------------------------------
 # Calibration at typical
 # ----------------------------------------------------------------------------
 cal: all
 	signoff sim $(CONFIG) cal --corner typical
+
+# Committed pictures of the drawn blocks
+pictures: $(DRAWN:%=doc/plots/%_layout.png)
+
+doc/plots/%_layout.png: $(BUILD)/layout/%.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 # ----------------------------------------------------------------------------
 # Recorded runs outside CI
@@ -67,6 +83,9 @@ mismatch-corners: all
 test-measure:
 	tclsh tests/test_measure.tcl
 
+test-merge:
+	tclsh tests/test_merge.tcl
+
 test-figures:
 	tclsh tests/test_figures.tcl
 
@@ -82,8 +101,11 @@ test-cosim: $(BUILD)/sequencer.vvp
 	    grep -E "done_cycles|code =|cosim_smoke:" cosim_smoke.log; \
 	    test $$status -eq 0 && grep -q "cosim_smoke: pass" cosim_smoke.log
 
-test: all test-measure test-figures test-sequencer test-cosim
-	signoff run $(CONFIG)
+# Every configuration in signoff/ is run whole, and each prints its verdict.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all test-measure test-merge test-figures test-sequencer test-cosim
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -41,6 +41,12 @@ Xhalf_casc  cal       ncasc      half_mid  vss  sky130_fd_pr__nfet_01v8  w=1  l=
 * Enable switch
 Xladder_en  ladder_top  enable_bar  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
+* Idle pull-downs. With the ladder off, its nodes, vref and cal would
+* otherwise float, and DC solutions at the corners met voltages that overflow
+* the poly model.
+Xladder_off  vref        enable_bar  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xtop_off     ladder_top  enable_bar  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
 * Two units above vref and one below put vref at a third of vdd.
 Xladder_top  ladder_top  ladder_mid  vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=114
 Xladder_mid  ladder_mid  vref        vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=114

@@ -7,9 +7,11 @@ olobias-trim design review
 
 The plan was reviewed against the requirements before any circuit was drawn,
 by readers who had no part in it and worked concrete cases by hand. A second
-reading of the plan added case S1. Each finding below holds for the plan, and
-the table gives its severity, the fix that the design carries, and the test or
-run that covers it now. A case whose part is not built yet is listed in
+reading of the plan added case S1. The first landing was then read as a design
+review, with CI rerun and wider mismatch draws, which gave findings F1 to F6,
+and the plan's change for them was reviewed again (C1 to C4). Each table gives
+the failing case, its severity, the fix that the design carries, and the test
+or run that covers it now. A case whose part is not built yet is listed in
 signoff/pending under the part's key.
 
 2  Findings
@@ -49,8 +51,8 @@ The findings and their status are listed in the following table.
      - serious
      - pbias settles to 0.02% before branch 0's first decision. The noise is
        kept as a .noise estimate.
-     - spread and spread_mismatch (cal bench). The .noise estimate is not
-       run yet and stands in signoff/pending.
+     - spread and spread_mismatch (cal bench), and the noise bench's
+       noise_lsb, a .noise estimate held by the stretch row noise_budget
    * - R4
      - A model fitted to a deck with other instances draws other mismatch, so
        the model's codes differ from the transistors' by about 4 LSB.
@@ -99,15 +101,136 @@ The findings and their status are listed in the following table.
      - The trim array's layout configuration must run its spread row over the
        ten typical mismatch seeds and the corner seeds, and add cal.error_pct
        at 1.5%. These runs join the compute budget.
-     - Not built yet (trim_array layout, signoff/pending)
+     - spread_extracted, spread_mismatch_extracted and calibrates_extracted
+       in signoff/trim_array.toml
    * - S2
      - The plan puts about 35 pF on pbias, counting the trim units only. The
        four 85% bases share the trim units' length and add about four times
        that gate area, so at the plan's unit size pbias settles in hundreds of
        microseconds and branch 0 is trimmed before the master has settled.
      - serious
-     - The unit is W=2 L=8 (16 um2, about 4.3% sigma) instead of 135 um2, so
-       the whole mirror is about 9,000 um2 and pbias settles within 0.02% by
-       the reset release at typical. The carry step's 3-sigma error grows from
-       0.25% to about 0.7%, which the mismatch rows measure.
+     - The first cut's unit was W=2 L=8 (16 um2) for this reason. After F1
+       the area moved from the bases into the units (section 3), and pbias
+       carries about 11,500 um2 of gate against about 9,800 um2 in the first
+       cut. The master current was kept, because master_starts still holds at
+       every corner and both ramps.
      - master_starts (startup bench), spread_mismatch (cal bench)
+
+3  Findings after the first landing
+===================================
+
+The findings of the review of the first landing, of the review of its change,
+and the cases found while building the change are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The calibration corrected nothing. Bases of 1,360 um2 gave an untrimmed
+       spread of 0.20% to 0.82% over the ten locked seeds, below the
+       calibrated spread of up to 0.99%, which the trim steps set (unit sigma
+       4.3%, carry step 0.24 LSB).
+     - serious
+     - Every PMOS mirror device is built from one W=2 L=2 finger. Bases of
+       104 fingers (416 um2, 0.84% sigma), units as strapped 4-by-4
+       composites (64 um2, 2.15% sigma, carry step 0.12 LSB), master sides of
+       2-by-2 composites (864 um2). The PMOS gate area of a branch is
+       2,400 um2 against 1,856 um2 in the first cut.
+     - pretrim_spread (reported) and spread_mismatch (cal bench); the 50-draw
+       run at typical (doc/runs.rst)
+   * - F2
+     - Opening the NMOS cascode feed at its drain when copy_en fell kicked
+       pbias by 1.9 mV, and all four outputs fell 4.4% at the done edge.
+     - serious
+     - The feed stays on and is cascoded. The copy is switched at its own
+       gate, with a dummy for the pass device's charge, and a pull-down holds
+       the idle reference at ground. done follows the mode change (C1).
+     - ready_error, a row of the design's own at 0.5% at every corner (cal
+       bench)
+   * - F3
+     - The loop bench read the loop gain at 10 Hz only, so a peak above DC
+       would have passed master_loop.
+     - moderate
+     - gain_db is the largest magnitude from 1 Hz to 100 MHz, idle and during
+       calibration, with the opened side loaded as in the closed circuit.
+     - master_loop (loop bench)
+   * - F4
+     - Supply rejection of 6.4 dB at slow_cold against the 40 dB stretch, not
+       analysed.
+     - moderate
+     - The dominant path is capacitive current from vdd into the output node
+       through the output devices' drain junctions and overlap. 40 dB needs
+       under about 1.6 fF from vdd to an output, which a PMOS output in an
+       n-well on vdd cannot give. The best mend measured (narrower cascodes
+       and 3.9 pF from pcasc to vdd) gave 10 dB more and cost the mirror its
+       headroom at slow_cold, so it was not taken.
+     - psrr_stretch (printed, gates nothing), listed in signoff/pending
+   * - F5
+     - The noise line of the spread budget had no bench.
+     - moderate
+     - The noise bench takes .noise of the net current into the comparison
+       node at the calibration's operating point, weights it by the 15.26 us
+       window and prints noise_lsb, an estimate.
+     - noise_budget (stretch row at 0.17 LSB)
+   * - F6
+     - The calibrated outputs follow the copy, whose absolute sigma was 2.4%,
+       and 16 draws at fast_hot reached 299.8 nA against 300 nA.
+     - serious
+     - The copy is two replicas of MN2 and its resistor, so it carries the
+       resistor leg's current that pbias follows, and its own offset is
+       divided by 1 + ln K. MN1 and MN2 are 128 and 512 um2.
+     - output_low and output_high at every corner; the 16-draw runs at
+       slow_cold and fast_hot (doc/runs.rst)
+   * - C1
+     - sel, copy_en and done changed on one edge, and branch 3 was still
+       reconnecting to its pin at done.
+     - serious
+     - The edge that resolves branch 3's last bit clears sel and drops copy_en
+       and the latch enable. done rises two cycles later, at cycle 30.
+     - ready_error and done_cycles; tests/sequencer_tb.sv checks that code,
+       sel, copy_en and sa_clk are steady from the cycle before done
+   * - C2
+     - With a 0.24 LSB carry step and the noise of MP1 and MN1 counted twice,
+       the spread budget came to 1.55% at code 10.
+     - serious
+     - Units of 64 um2 (carry step 0.12 LSB), and the noise line from .noise
+       with the master included.
+     - spread and spread_mismatch; noise_budget; the 50-draw run
+   * - C3
+     - A resized feed switched at its drain still moves pbias through its
+       overlap charge.
+     - moderate
+     - No drain on pbias or nbias moves at the mode change (F2).
+     - ready_error at every corner
+   * - C4
+     - Composite units as separate instances would multiply the simulated
+       devices and the run time.
+     - moderate
+     - The series positions of a bit are strapped, so a bit is four devices in
+       the schematic.
+     - The README's CPU time of one calibration and of the whole CI run
+   * - S3
+     - In the kit's model a 4-by-4 composite carries about 25% more than a
+       lone finger of the same W/L, so bases of 85 lone fingers sat at 68
+       steps and the untrimmed code 15 sat 8% below the copy.
+     - serious
+     - Bases of 104 fingers and master sides of 54 units, which put the
+       untrimmed code near 15 and the step at 1.02% of the copy at typical.
+     - pretrim_spread and the codes printed by the cal bench
+   * - S4
+     - Magic extracts every finger as its own device (884 in the distribution
+       mirror), and a calibration with the extracted mirror took 7.7 CPU
+       minutes, which would take CI far past its time.
+     - serious
+     - The drawn blocks are simulated from their extraction with parallel
+       fingers merged and every capacitor kept (scripts/merge_fingers.tcl),
+       which the pex check matches against the schematic.
+     - tests/test_merge.tcl; pex in signoff/dist_mirror.toml and
+       signoff/trim_array.toml

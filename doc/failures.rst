@@ -84,3 +84,51 @@ The drift bench's held codes at 27 C missed the calibrated currents by 0.58%
 on mismatch seeds. The held decks placed the harness cells ahead of the IP, and
 the kit draws mismatch per instance in netlist order, so the IP got other
 draws. Every deck now places the IP first.
+
+12  Outputs dipped 4.4% at done
+===============================
+
+At the end of calibration copy_en opened the NMOS cascode feed, a 50-finger
+PMOS on pbias, at its drain. Its overlap charge moved pbias by 1.9 mV, every
+output fell 4.4% and took about 60 us to come back within 1%. The feed now
+stays on, the copy is switched at its own gate with a dummy that takes back
+the pass device's channel charge, and done rises two cycles after the last
+decision. The outputs now move less than 0.002% after done.
+
+13  Lone fingers carried less than composites
+=============================================
+
+With 85 lone W=2 L=2 fingers in each base, the base read 68 trim steps
+instead of 85, and the untrimmed branch at code 15 sat 8% below the copy. In
+the kit's model a 4-by-4 composite carries about 25% more than one finger of
+the same W/L at the operating current (2-by-2, about 15%), so the ratios
+between bases, units and the master do not follow their finger counts. The
+bases are now 104 fingers and the master sides 54 units, which puts the
+untrimmed code near 15 and the step at 1.02% of the copy at typical.
+
+14  Hold sweeps overflowed the poly model
+=========================================
+
+At slow_cold and fast_hot the held-code sweeps stopped with "out of range for
+^" in the reference ladder's resistor. With the copy off the ladder is off,
+and once the NMOS cascode bias stayed on, the clamp follower joined vref and
+cal, both left floating. Pull-downs now hold vref and the top of the ladder
+at ground while the copy is off, which also cleared the same overflow in the
+loop bench at fast_hot.
+
+15  Extracted mirror simulated four times slower
+================================================
+
+Magic extracts every finger of the common-centroid array as its own device,
+884 in the distribution mirror, and a calibration with it took 7.7 CPU
+minutes against 1.5 for the schematic. The configurations now name a netlist
+in which parallel fingers of the same nets, length and width are merged
+(scripts/merge_fingers.tcl), with every extracted capacitor kept.
+
+16  Poly resistors were silent in .noise
+========================================
+
+The body of res_xhigh_po is a voltage-dependent resistor, which ngspice
+treats as behavioural and leaves without noise, so a one-resistor .noise run
+listed only its two end resistances. The noise bench gives each body a noisy
+twin of its operating resistance that carries no signal current.

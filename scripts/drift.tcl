@@ -43,8 +43,9 @@ proc write_text {path text} {
 }
 
 # The bench decks include the cells and harness by relative path. Here the
-# cells come from the netlist, and the harness is copied beside the deck with
-# its sequencer image linked in, as the sign-off tool does for plain decks.
+# cells come from the netlist and top.sp, and the harness is copied beside the
+# deck with its sequencer image linked in, as the sign-off tool does for plain
+# decks.
 proc bench_body {name} {
     global root folder
     set text [read_text [file join $root benches $name]]
@@ -87,9 +88,51 @@ proc run_deck {name text} {
     }
 }
 
+# The netlist holds the drawn leaves (extracted) and the kit cells. The top
+# and the blocks that are not drawn come from cells/, less every block that
+# the netlist already defines.
+proc subckt_names {text} {
+    regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text
+}
+
+proc write_top {} {
+    global root folder env
+    set defined {}
+    foreach {line name} [subckt_names [read_text $env(SIGNOFF_NETLIST)]] {
+        lappend defined [string tolower $name]
+    }
+    set cells [file join $root cells]
+    set kept {}
+    foreach line [split [read_text [file join $cells olobias_trim.sp]] \n] {
+        if {[regexp {^\.include\s+(\S+)} $line -> included]} {
+            set path [file join $cells $included]
+            set names {}
+            foreach {match name} [subckt_names [read_text $path]] {
+                lappend names [string tolower $name]
+            }
+            if {[llength $names] == 0} {
+                error "$path defines no subcircuit"
+            }
+            set drawn [expr {[lindex $names 0] in $defined}]
+            foreach name $names {
+                if {($name in $defined) != $drawn} {
+                    error "$path is only partly in the netlist"
+                }
+            }
+            if {$drawn} {
+                continue
+            }
+            set line ".include $path"
+        }
+        lappend kept $line
+    }
+    write_text [file join $folder top.sp] [join $kept \n]
+}
+
 proc deck_head {title} {
-    global env
-    return "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
+    global env folder
+    set top [file join $folder top.sp]
+    return "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n.include $top\n"
 }
 
 # ----------------------------------------------------------------------------
@@ -154,6 +197,7 @@ proc held_currents {celsius words} {
 # ----------------------------------------------------------------------------
 measure::run {
     prepare_includes
+    write_top
 
     set raw [file join $folder cal_raw.txt]
     file delete -force $raw
