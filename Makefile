@@ -61,20 +61,21 @@ doc/plots/%_layout.png: $(BUILD)/layout/%.gds scripts/layout_png.py
 # Recorded runs outside CI
 # ----------------------------------------------------------------------------
 # Their results are kept in doc/runs.rst. Each seed base differs from the
-# one that CI draws.
-JOBS := 4
+# one that CI draws. VIEW=--schematic runs the schematics of the drawn blocks.
+JOBS ?= 4
+VIEW ?=
 
 crossings: all
-	signoff sim benches/crossings.toml loop psrr hold cal -j $(JOBS) --samples 0 \
+	signoff sim benches/crossings.toml loop psrr hold cal $(VIEW) -j $(JOBS) --samples 0 \
 	    --corner slow_cold,fast_hot_low,slow_passives_low,fast_passives_high \
 	    --out $(BUILD)/crossings
 
 mismatch-typical: all
-	signoff sim $(CONFIG) cal --corner typical --samples 50 --seed 7 -j $(JOBS) \
+	signoff sim $(CONFIG) cal $(VIEW) --corner typical --samples 50 --seed 7 -j $(JOBS) \
 	    --out $(BUILD)/mismatch_typical
 
 mismatch-corners: all
-	signoff sim $(CONFIG) cal --corner slow_cold,fast_hot --samples 16 --seed 11 -j $(JOBS) \
+	signoff sim $(CONFIG) cal $(VIEW) --corner slow_cold,fast_hot --samples 16 --seed 11 -j $(JOBS) \
 	    --out $(BUILD)/mismatch_corners
 
 # ----------------------------------------------------------------------------

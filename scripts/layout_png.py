@@ -9,7 +9,7 @@ import os
 
 import pya
 
-PIXELS = 640
+PIXELS = 720
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 view = pya.LayoutView()
@@ -21,4 +21,8 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, PIXELS, PIXELS)
+
+# The longer side of the cell gets the full width or height.
+box = view.active_cellview().layout().top_cell().dbbox()
+scale = PIXELS / max(box.width(), box.height())
+view.save_image(png, max(1, round(box.width() * scale)), max(1, round(box.height() * scale)))
