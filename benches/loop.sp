@@ -51,7 +51,7 @@ CWPB      pbias vdd 300f
 
 * MN2 gate load
 XMN2L     m2_hold nbias rsrc_load vss sky130_fd_pr__nfet_01v8 W=64 L=8 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
-XR1L      rsrc_load vss vss sky130_fd_pr__res_xhigh_po w=0.69 l={150*rtemp}
+XR1L      rsrc_load vss vss sky130_fd_pr__res_xhigh_po w=0.69 l={149*rtemp}
 .ends olobias_open
 
 xopen vdd 0 open0 open1 open2 open3 sel0 sel1 sel2 sel3

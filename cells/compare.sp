@@ -22,8 +22,8 @@ Xgate_off    copy_gate  enable_bar  vss        vss  sky130_fd_pr__nfet_01v8  w=0
 * add the master's PMOS mismatch to the copy. The degeneration also divides
 * the replica's own offset by 1 + ln K.
 Xcopy_low   copy_mid  copy_gate  copy_src  vss  sky130_fd_pr__nfet_01v8  w=128  l=8  nf=16  ad=37.12  as=37.12  pd=265.28  ps=265.28
-Xcopy_ra    copy_src  vss        vss  sky130_fd_pr__res_xhigh_po  w=0.69  l={150*rtemp}
-Xcopy_rb    copy_src  vss        vss  sky130_fd_pr__res_xhigh_po  w=0.69  l={150*rtemp}
+Xcopy_ra    copy_src  vss        vss  sky130_fd_pr__res_xhigh_po  w=0.69  l={149*rtemp}
+Xcopy_rb    copy_src  vss        vss  sky130_fd_pr__res_xhigh_po  w=0.69  l={149*rtemp}
 Xcopy_casc  cal       ncasc      copy_mid  vss  sky130_fd_pr__nfet_01v8  w=16  l=1  nf=2  ad=4.64  as=4.64  pd=33.16  ps=33.16
 
 * A two-hundredth of the copy needs W/L near 0.02. One W=1 device would need L

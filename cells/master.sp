@@ -28,8 +28,9 @@ XMN3  ncas  ncas  nbias vss sky130_fd_pr__nfet_01v8 W=16  L=1 nf=1  ad=4.64 as=4
 XMN4  pbias ncas  m2    vss sky130_fd_pr__nfet_01v8 W=16  L=1 nf=1  ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMN1  nbias nbias vss   vss sky130_fd_pr__nfet_01v8 W=16  L=8 nf=2  ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMN2  m2    gate  rsrc  vss sky130_fd_pr__nfet_01v8 W=64  L=8 nf=8  ad=18.56 as=18.56 pd=132.64 ps=132.64
-* n UT ln(K) / R sets 95 nA
-XR1   rsrc  vss   vss  sky130_fd_pr__res_xhigh_po w=0.69 l={150*rtemp}
+* n UT ln(K) / R sets 96 nA, which centres the outputs in 130 to 300 nA
+* between slow_cold and fast_hot
+XR1   rsrc  vss   vss  sky130_fd_pr__res_xhigh_po w=0.69 l={149*rtemp}
 
 * ----------------------------------------------------------------------------
 * Start-up

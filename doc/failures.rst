@@ -116,6 +116,13 @@ cal, both left floating. Pull-downs now hold vref and the top of the ladder
 at ground while the copy is off, which also cleared the same overflow in the
 loop bench at fast_hot.
 
+The overflow came back in the hold sweep at slow_cold once the drawn blocks
+were extracted, and in the loop bench of the master fault. The kit's body
+resistance is rbody (1.12 - 0.12 sqrt(1 + (1.3 V Efac)^2)), which turns
+negative above about 800 V, and gmin stepping reaches such voltages on weakly
+held nodes. Every configuration now sets rshunt=1e12, 1 TOhm from each node
+to ground, which is at most 2 pA against a 1.9 nA trim step.
+
 15  Extracted mirror simulated four times slower
 ================================================
 
