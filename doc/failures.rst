@@ -139,3 +139,33 @@ The body of res_xhigh_po is a voltage-dependent resistor, which ngspice
 treats as behavioural and leaves without noise, so a one-resistor .noise run
 listed only its two end resistances. The noise bench gives each body a noisy
 twin of its operating resistance that carries no signal current.
+
+17  Trim array failed the tap distance rule
+===========================================
+
+Magic's full rules gave 114 LU.3 errors (p-diffusion more than 15 um from an
+n-tap), because the trim array's 152 um rows had taps only in the ring around
+them. Local-interconnect n-tap strips now run between the row pairs and join
+the ring.
+
+18  Metal 2 did not enclose via 2
+=================================
+
+A 0.26 um metal 2 track does not enclose a 0.28 um via 2 (via2.4a). Every
+via 2 in the trim array now sits on its own 0.28 by 0.38 um metal 2 pad, at a
+0.5 um track pitch in the periphery.
+
+19  Shared diffusion paired the bases
+=====================================
+
+Multi-finger devices share each drain between two fingers, so neighbouring
+fingers had to belong to one base, and a dummy beside a lone drain could not
+be tied to vdd. The distribution mirror is drawn from single-finger devices,
+each with its own diffusion, placed by the script.
+
+20  Layout coordinates in lambda
+================================
+
+Magic reads bare box values in lambda, and getcell places a cell by its origin
+only with child and parent coordinates, so the first placements landed off
+grid. Every coordinate in the layout scripts carries an explicit um.

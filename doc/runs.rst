@@ -12,10 +12,11 @@ included. The seed bases differ from the ones that CI draws.
 2  Mismatch at typical, 50 draws
 ================================
 
-The run was made with ``make mismatch-typical VIEW=--schematic``, that is
-``signoff sim signoff/olobias_trim.toml cal --schematic --corner typical
---samples 50 --seed 7``, on the schematics of every block (samples 70001 to
-70050). The spread of the four outputs is summarised in the following table.
+The run was made with ``make mismatch-typical`` on commit 275235b, that is
+``signoff sim signoff/olobias_trim.toml cal --corner typical --samples 50
+--seed 7``, with both drawn blocks extracted (samples 70001 to 70050). The
+spread of the four outputs and the output range are summarised in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -27,34 +28,141 @@ The run was made with ``make mismatch-typical VIEW=--schematic``, that is
      - 90th percentile
      - Worst
    * - Calibrated spread
-     - 0.14%
-     - 0.64%
-     - 0.61%
-     - 0.89%
-     - 1.03%
+     - 0.21%
+     - 0.63%
+     - 0.63%
+     - 0.86%
+     - 1.06%
    * - Untrimmed spread
      - 0.25%
-     - 0.90%
-     - 0.95%
-     - 1.66%
-     - 1.74%
+     - 0.84%
+     - 0.94%
+     - 1.58%
+     - 1.84%
    * - Output, least of the four
-     - 183.3 nA
-     - 186.4 nA
-     - 186.5 nA
+     - 184.3 nA
+     - 187.7 nA
+     - 187.7 nA
      -
      -
    * - Output, greatest of the four
      -
-     - 187.8 nA
-     - 187.6 nA
-     - 189.2 nA
-     - 191.0 nA
+     - 188.9 nA
+     - 188.9 nA
+     - 190.7 nA
+     - 193.4 nA
 
-The worst calibrated spread, 1.03% (sample 70024), meets the 1.3% target and
+The worst calibrated spread, 1.06% (sample 70022), meets the 1.3% target and
 the specification's 1.5%. The calibrated spreads fall into 0.2% bins as
-follows: 2 below 0.2%, 9 from 0.2% to 0.4%, 11 from 0.4% to 0.6%, 18 from
-0.6% to 0.8%, 9 from 0.8% to 1.0% and 1 above 1.0%. The copy current has a
-sigma of 0.65% (1.22 nA at 187 nA) over these draws, against 2.4% in the
-first cut. The cal bench's post script, run on each draw's results, gives a
-ready_error below 0.0014% in every draw.
+follows: 6 from 0.2% to 0.4%, 17 from 0.4% to 0.6%, 16 from 0.6% to 0.8%, 10
+from 0.8% to 1.0% and 1 above 1.0%. Calibration lowered the spread in 34 of
+the 50 draws. In the other 16 the bases happened to match within about one
+trim step, which the calibration cannot improve on. The copy current has a
+sigma of 0.65% over these draws (188.5 nA mean), against 2.4% in the first
+cut. The cal bench's post script, run on each draw's results, gives a
+ready_error below 0.004% in every draw.
+
+An earlier run of the same target with the schematics of every block, on
+commit a9f8e1c before the outputs were centred, gave a worst calibrated
+spread of 1.03% and an untrimmed spread of 0.25% to 1.74%.
+
+3  Mismatch at slow_cold and fast_hot, 16 draws
+===============================================
+
+The run was made with ``make mismatch-corners`` on commit 275235b, that is
+``signoff sim signoff/olobias_trim.toml cal --corner slow_cold,fast_hot
+--samples 16 --seed 11``, with both drawn blocks extracted (samples 110001 to
+110016). Its results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot
+   * - Calibrated spread, median and worst
+     - 0.72%, 0.98%
+     - 0.68%, 0.95%
+   * - Untrimmed spread, median and worst
+     - 1.11%, 1.74%
+     - 1.05%, 1.63%
+   * - Least output
+     - 135.7 nA (4.4% above 130 nA)
+     - 275.0 nA
+   * - Greatest output
+     - 142.0 nA
+     - 285.7 nA (4.8% below 300 nA)
+   * - Output sigma of a branch
+     - 1.2 nA (0.9%)
+     - 2.1 nA (0.7%)
+
+Both ends of the output range keep between 4% and 5% of margin in the worst
+of these draws, against 0.1% in the first cut's 16 draws at fast_hot
+(299.8 nA). The nominal runs give 138.8 nA at slow_cold and 281.9 nA at fast_hot.
+
+4  Crossing corners
+===================
+
+The run was made with ``make crossings`` on commit 275235b, that is ``signoff
+sim benches/crossings.toml loop psrr hold cal --samples 0`` at the corners
+below, with both drawn blocks extracted. The crossing corners are defined in
+benches/crossings.toml, and slow_cold is the locked corner (ss, 0 C, 1.62 V,
+passives high). Every gating row is met at every crossing, as the following
+table shows, and the supply rejection stretch row is missed at all of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low (ff, 70 C, 1.62 V, passives low)
+     - slow_passives_low (ss, 0 C, 1.62 V, passives low)
+     - fast_passives_high (ff, 70 C, 1.98 V, passives high)
+   * - Output after calibration
+     - 138.8 nA
+     - 281.9 nA
+     - 191.1 nA
+     - 205.4 nA
+   * - Error against the copy
+     - 0.32%
+     - 0.40%
+     - 0.09%
+     - 0.12%
+   * - ready_error
+     - 0.009%
+     - 0.001%
+     - 0.003%
+     - 0.005%
+   * - Quiescent current
+     - 0.31 uA
+     - 0.65 uA
+     - 0.41 uA
+     - 0.50 uA
+   * - Master loop gain
+     - -7.24 dB
+     - -7.27 dB
+     - -7.23 dB
+     - -7.27 dB
+   * - Output change over supply
+     - 0.038%
+     - 0.026%
+     - 0.036%
+     - 0.028%
+   * - Output change over 0.2 to 1.1 V
+     - 0.031%
+     - 0.021%
+     - 0.025%
+     - 0.024%
+   * - Supply rejection at 100 kHz
+     - -4.8 dB
+     - 1.6 dB
+     - -2.2 dB
+     - -2.5 dB
+
+done rose 30.17 cycles after the reset at every crossing. The first run of
+this target, on commit a9f8e1c, failed the hold bench at slow_cold with an
+overflow of the poly resistor model in the DC sweep, and its cal run at
+fast_hot_low ended with branch 3 one code above the others on a nominal run
+(1.0% spread), because that corner's untrimmed current sat on a decision
+boundary. The overflow is mended by a 1 TOhm shunt on every node (design
+failure 14); the rerun above ended with all four codes equal.
