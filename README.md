@@ -31,7 +31,53 @@ switched off once calibration is done.
 
 ## 1  Results
 
-@RESULTS@
+The table below gives the worst figure of each row over the corners and seeds
+that the row names, and its margin to the limit. Every figure is from the
+`signoff run` that `.ci/run` made on a clean clone of commit 6d94ad4. The
+distribution mirror and the trim array are simulated from their extracted
+layouts (parallel fingers merged, every extracted capacitor kept), and the
+master, cascode bias, comparison and top from their schematics with junction
+areas and estimated wire loads. signoff labels these rows "on the schematic",
+because the whole-circuit configuration is of kind models.
+
+| Row | Limit | Worst | Margin | Where |
+|---|---|---|---|---|
+| Output error against the copy, typical | at most 1.5% | 0.54% | 0.96 points | typical |
+| Output error against the copy | at most 1.5% | 0.60% | 0.90 points | fast_hot |
+| Spread, each corner, 3 seeds | at most 1.5% | 0.63% | 0.87 points | slow_cold seed 1 |
+| Spread, ten seeds at typical | at most 1.5% | 0.97% | 0.53 points | typical seed 10 |
+| Spread at 0 and 70 C, codes held | at most 3% | 1.00% | 2.00 points | typical seed 10 |
+| Spread before calibration | reported | 0.30% to 1.67% | | ten seeds at typical |
+| Least output | at least 130 nA | 138.3 nA | 6.4% | slow_cold seed 1 |
+| Greatest output | at most 300 nA | 281.8 nA | 6.1% | fast_hot seed 3 |
+| Quiescent current | at most 1.2 uA (0.7 uA stretch) | 0.42 uA | 0.78 uA | typical |
+| Master started at reset release | 1 | 1 | | all corners, both ramps |
+| Cycles from reset release to done | at most 32 | 30.7 | 1.3 cycles | typical, 1 ms ramp |
+| Master loop gain, 1 Hz to 100 MHz | at most -3 dB | -7.24 dB | 4.2 dB | slow_cold |
+| Output change over supply, codes held | at most 2% | 0.038% | | slow_cold |
+| Output change over 0.2 to 1.1 V, codes held | at most 1% | 0.031% | | slow_cold |
+| Output change after done (own row) | at most 0.5% | 0.009% | | slow_cold |
+| Comparison noise, .noise estimate (own stretch row) | at most 0.17 LSB | 0.11 LSB | | typical |
+| Supply rejection at 100 kHz (stretch) | at least 40 dB | -4.8 dB (missed) | | slow_cold |
+
+The drawn blocks' own configurations, in the same run, hold the spread with
+each block extracted. Both sign off (SIGNOFF PASS), with their rows listed in
+the following table.
+
+| Configuration | Row | Limit | Worst | Where |
+|---|---|---|---|---|
+| dist_mirror | spread, 3 corners by 3 seeds | at most 1.5% | 0.69% | slow_cold seed 2 |
+| trim_array | spread, 3 corners by 3 seeds | at most 1.5% | 0.90% | typical seed 1 |
+| trim_array | spread, ten seeds at typical | at most 1.5% | 0.90% | typical seed 1 |
+| trim_array | error against the copy, each corner | at most 1.5% | 0.54% | typical |
+
+The whole-circuit configuration is SIGNOFF OPEN. Its open rows are those of
+the model, the logic bench and the sequencer's flow, which are not built yet.
+They, the supply rejection stretch row and the parts still to build are
+listed with their reasons in signoff/pending, which CI prints. The planted
+circuit fault (MN2 drawn at MN1's size, caught by the master loop row) and
+the planted layout fault (a missing pcasc contact in the mirror, caught by
+LVS) were both caught in that run.
 
 ## 2  Set-up
 
@@ -113,7 +159,17 @@ units. The copy carries the resistor leg's current, which pbias and so every
 branch follows, and the degeneration divides its own offset by 1 + ln K. The
 bits are strapped, so a bit is four series devices of 4 x 2^k fingers.
 
-@SPREAD@
+The untrimmed and calibrated spreads are compared in the following table,
+for the first cut and now, over the ten locked seeds at typical (CI runs) and
+over 50 draws from another seed base (doc/runs.rst).
+
+| Spread | First cut, ten seeds | Now, ten seeds | Now, 50 draws |
+|---|---|---|---|
+| untrimmed | 0.20% to 0.82% | 0.30% to 1.67% | 0.25% to 1.84% |
+| calibrated | 0.27% to 0.99% | 0.33% to 0.97% | 0.21% to 1.06% |
+
+The copy current has a sigma of 0.65% over the 50 draws, against 2.4% in the
+first cut.
 
 ## 6  Layout
 
@@ -181,7 +237,17 @@ at the crossing corners of benches/crossings.toml).
 
 ## 8  Compute time
 
-@COMPUTE@
+One calibration run at typical takes about 2.0 CPU minutes on one thread
+with both drawn blocks extracted (`signoff sim signoff/olobias_trim.toml cal
+--corner typical --samples 0`, 119 s), and 1.6 minutes with every block as a
+schematic, against a budget of 1.5 minutes, so the extracted run is over it
+by a third. The first cut's run took 63 s. The whole CI run
+(`.ci/run` on a clean clone of commit 6d94ad4, with the specification's
+shared folder beside it and an empty HOME) took 23 minutes 29 seconds on 8
+cores and 134.5 CPU minutes. The sign-off makes 35 whole-circuit calibrations
+in signoff/olobias_trim.toml (19 cal, 6 startup and 10 in the drift bench), 9
+in signoff/dist_mirror.toml and about 19 in signoff/trim_array.toml, 3 hold
+runs of about 6 CPU minutes each, and short psrr, loop and noise runs.
 
 ## 9  Files
 
