@@ -93,7 +93,8 @@ PMOS on pbias, at its drain. Its overlap charge moved pbias by 1.9 mV, every
 output fell 4.4% and took about 60 us to come back within 1%. The feed now
 stays on, the copy is switched at its own gate with a dummy that takes back
 the pass device's channel charge, and done rises two cycles after the last
-decision. The outputs now move less than 0.002% after done.
+decision. In the CI run of commit 6d94ad4 no output moved more than 0.009%
+after done, at any corner.
 
 13  Lone fingers carried less than composites
 =============================================
