@@ -19,29 +19,12 @@ proc expect {condition message} {
     }
 }
 
-proc expect_equal {actual expected} {
-    if {$actual ne $expected} {
-        error "got \"$actual\", expected \"$expected\""
-    }
-}
-
 proc expect_close {actual expected {relative 1e-6}} {
     if {![string is double -strict $actual]} {
         error "got \"$actual\", expected $expected"
     }
     if {abs($actual - $expected) > $relative * abs($expected)} {
         error "got $actual, expected $expected within $relative relative"
-    }
-}
-
-# The message is matched as well, so that a slip in the library itself
-# (an unknown command, a bad expression) does not count as a rejection.
-proc expect_error {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error from {$script}, returned \"$message\""
-    }
-    if {![string match -nocase $pattern $message]} {
-        error "wrong error from {$script}: \"$message\", expected \"$pattern\""
     }
 }
 

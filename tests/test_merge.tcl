@@ -15,21 +15,6 @@ proc case_text {name} {
     return $text
 }
 
-proc expect_equal {actual expected} {
-    if {$actual ne $expected} {
-        error "got \"$actual\", expected \"$expected\""
-    }
-}
-
-proc expect_error {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error from {$script}"
-    }
-    if {![string match -nocase $pattern $message]} {
-        error "wrong error from {$script}: \"$message\", expected \"$pattern\""
-    }
-}
-
 proc devices {text} {
     set found {}
     foreach line [split $text \n] {
