@@ -27,7 +27,9 @@ $(BUILD):
 # ----------------------------------------------------------------------------
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/dist_mirror.gds $(BUILD)/layout/trim_array.gds
+DRAWN := dist_mirror trim_array
+
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 # Each script draws its cell in the current folder and writes CELL.gds there.
 $(BUILD)/layout/%.gds: layout/%.tcl
@@ -37,25 +39,23 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 # Magic's extraction has one device a finger. The merged netlist, which the
 # drawn blocks' configurations name, has one device a schematic device.
-DRAWN := dist_mirror trim_array
-
 extracted: $(DRAWN:%=$(BUILD)/merged/%.spice)
 
 $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds signoff/%.toml scripts/merge_fingers.tcl
 	signoff extract signoff/$*.toml -D merged= --to $(BUILD)/extracted $*
 	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/$*.spice $@
 
-# ----------------------------------------------------------------------------
-# Calibration at typical
-# ----------------------------------------------------------------------------
-cal: all
-	signoff sim $(CONFIG) cal --corner typical
-
 # Committed pictures of the drawn blocks
 pictures: $(DRAWN:%=doc/plots/%_layout.png)
 
 doc/plots/%_layout.png: $(BUILD)/layout/%.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
+
+# ----------------------------------------------------------------------------
+# Calibration at typical
+# ----------------------------------------------------------------------------
+cal: all
+	signoff sim $(CONFIG) cal --corner typical
 
 # ----------------------------------------------------------------------------
 # Recorded runs outside CI

@@ -2,9 +2,9 @@
 * dist_mirror.sp  four cascoded 85% base sources
 * ============================================================================
 * Every PMOS mirror device of the IP is built from one W=2 L=2 finger, so that
-* all ratios stay in one model bin. A finger carries one trim unit (1% of the
-* nominal output, 1.9 nA at typical). Cascodes are W=1 L=1 a unit, to keep the
-* gate load on pcasc small.
+* all ratios stay in one model bin. A trim unit is 1% of the nominal output,
+* 1.9 nA at typical. Cascodes are W=1 L=1 a finger, to keep the gate load on
+* pcasc small.
 
 .subckt dist_mirror vdd pbias pcasc base0 base1 base2 base3
 
