@@ -5,10 +5,11 @@ CONFIG   := signoff/olobias_trim.toml
 BUILD    := build
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all cal layout extracted pictures test test-measure test-merge test-figures test-sequencer test-cosim \
+.PHONY: all cal flow layout extracted pictures test test-measure test-merge test-figures test-model test-logic test-flow \
+        test-sequencer test-cosim \
         crossings mismatch-typical mismatch-corners clean
 
-all: $(BUILD)/sequencer.vvp extracted
+all: $(BUILD)/sequencer.vvp $(BUILD)/model_codes.vvp $(BUILD)/model_mismatch.vvp extracted
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim
@@ -18,6 +19,17 @@ $(BUILD)/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv | $(BUILD)
 
 $(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv | $(BUILD)
 	$(IVERILOG) -s sequencer_tb -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Model benches
+# ----------------------------------------------------------------------------
+MODEL := model/olobias_model.sv rtl/sequencer.sv
+
+$(BUILD)/model_codes.vvp: $(MODEL) model/codes_tb.sv | $(BUILD)
+	$(IVERILOG) -s codes_tb -o $@ $^
+
+$(BUILD)/model_mismatch.vvp: $(MODEL) model/mismatch_tb.sv | $(BUILD)
+	$(IVERILOG) -s mismatch_tb -o $@ $^
 
 $(BUILD):
 	mkdir -p $@
@@ -50,6 +62,13 @@ pictures: $(DRAWN:%=doc/plots/%_layout.png)
 
 doc/plots/%_layout.png: $(BUILD)/layout/%.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
+
+# ----------------------------------------------------------------------------
+# Sequencer layout
+# ----------------------------------------------------------------------------
+# The stock OpenROAD flow from an empty build/flow, then its three figures
+flow:
+	tclsh flow/run.tcl
 
 # ----------------------------------------------------------------------------
 # Calibration at typical
@@ -90,6 +109,15 @@ test-merge:
 test-figures:
 	tclsh tests/test_figures.tcl
 
+test-logic:
+	tclsh tests/test_logic.tcl
+
+test-model:
+	tclsh tests/test_model.tcl
+
+test-flow:
+	tclsh tests/test_flow.tcl
+
 test-sequencer: $(BUILD)/sequencer_tb.vvp
 	vvp -n $<
 
@@ -105,7 +133,7 @@ test-cosim: $(BUILD)/sequencer.vvp
 # Every configuration in signoff/ is run whole, and each prints its verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all test-measure test-merge test-figures test-sequencer test-cosim
+test: all test-measure test-merge test-figures test-model test-logic test-flow test-sequencer test-cosim
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

@@ -365,6 +365,62 @@ proc measure::worst {pairs} {
     list $worst_label $worst_value
 }
 
+# Nearest rank: the least value with at least the share p of the values at
+# or below it
+proc measure::percentile {values share_pct} {
+    set values [numbers $values "percentile"]
+    set count  [llength $values]
+    if {$count == 0} {
+        error "percentile: no values"
+    }
+    set share_pct [number $share_pct "percentile share"]
+    if {$share_pct <= 0 || $share_pct > 100} {
+        error "percentile: share $share_pct % is outside 0 to 100"
+    }
+    set rank [expr {int(ceil($share_pct / 100.0 * $count))}]
+    lindex [lsort -real $values] [expr {max($rank, 1) - 1}]
+}
+
+# Share of values at or below the limit
+proc measure::yield_pct {values limit} {
+    set values [numbers $values "yield_pct"]
+    set count  [llength $values]
+    if {$count == 0} {
+        error "yield_pct: no values"
+    }
+    set limit [number $limit "yield_pct limit"]
+    set good 0
+    foreach value $values {
+        if {$value <= $limit} {
+            incr good
+        }
+    }
+    expr {100.0 * $good / $count}
+}
+
+# Largest difference between two sets of trim codes, in steps
+proc measure::worst_code_error {codes references} {
+    set codes      [numbers $codes "worst_code_error codes"]
+    set references [numbers $references "worst_code_error references"]
+    set count [llength $codes]
+    if {$count == 0} {
+        error "worst_code_error: no codes"
+    }
+    if {[llength $references] != $count} {
+        error "worst_code_error: $count codes but [llength $references] references"
+    }
+    set worst 0
+    foreach code $codes reference $references {
+        foreach value [list $code $reference] {
+            if {$value != round($value) || $value < 0 || $value > 31} {
+                error "worst_code_error: $value is not a 5-bit code"
+            }
+        }
+        set worst [expr {max($worst, abs(round($code) - round($reference)))}]
+    }
+    return $worst
+}
+
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------

@@ -358,6 +358,55 @@ proc test_run_success {} {
 }
 
 # ----------------------------------------------------------------------------
+# Mismatch study and model codes
+# ----------------------------------------------------------------------------
+# Ten values, unsorted: the 90th percentile by nearest rank is the ninth
+# smallest and the median the fifth.
+proc test_percentile_known {} {
+    set values {0.7 0.1 1.0 0.4 0.9 0.2 0.6 0.3 0.8 0.5}
+    expect_close [measure::percentile $values 90] 0.9
+    expect_close [measure::percentile $values 50] 0.5
+    expect_close [measure::percentile $values 100] 1.0
+    expect_close [measure::percentile $values 1] 0.1
+    expect_close [measure::percentile [lreverse $values] 90] 0.9
+}
+
+proc test_percentile_rejects {} {
+    expect_error {measure::percentile {} 50} "*no values*"
+    expect_error {measure::percentile {0.1 0.2} 0} "*outside 0 to 100*"
+    expect_error {measure::percentile {0.1 0.2} 101} "*outside 0 to 100*"
+    expect_error {measure::percentile {0.1 x} 50} "*not a number*"
+}
+
+# Limit values count as inside; 3 of 4 are at or below 1.5.
+proc test_yield_known {} {
+    expect_close [measure::yield_pct {1.0 1.5 2.0 0.5} 1.5] 75.0
+    expect_close [measure::yield_pct {2.0 0.5 1.5 1.0} 1.5] 75.0
+    expect_close [measure::yield_pct {3.0 2.0} 1.5] 0.0
+}
+
+proc test_yield_rejects {} {
+    expect_error {measure::yield_pct {} 1.5} "*no values*"
+    expect_error {measure::yield_pct {1.0 nan} 1.5} "*not a number*"
+}
+
+proc test_code_error_both_orders {} {
+    expect_equal [measure::worst_code_error {14 13 15 31} {14 15 15 0}] 31
+    expect_equal [measure::worst_code_error {14 15 15 0} {14 13 15 31}] 31
+    expect_equal [measure::worst_code_error {14 13 15 16} {14 15 15 15}] 2
+    expect_equal [measure::worst_code_error {14.0 1.5e1} {14 15}] 0
+}
+
+proc test_code_error_rejects {} {
+    expect_error {measure::worst_code_error {} {}} "*no codes*"
+    expect_error {measure::worst_code_error {1 2 3} {1 2}} "*3 codes but 2 references*"
+    expect_error {measure::worst_code_error {14.5} {14}} "*not a 5-bit code*"
+    expect_error {measure::worst_code_error {32} {14}} "*not a 5-bit code*"
+    expect_error {measure::worst_code_error {14} {-1}} "*not a 5-bit code*"
+    expect_error {measure::worst_code_error {14 x} {14 15}} "*not a number*"
+}
+
+# ----------------------------------------------------------------------------
 # Runner
 # ----------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] runner.tcl]
