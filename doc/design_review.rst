@@ -60,9 +60,10 @@ The findings and their status are listed in the following table.
      - The model takes its parameters from held-code points of the same top
        and harness with the same seed, and checks that it reproduces the
        calibrated currents.
-     - Not built yet (model bench, signoff/pending). The drift bench already
-       follows the rule and fails when held codes at 27 C miss the calibrated
-       currents by more than 0.1%.
+     - model_codes at three corners with two seeds each (model bench, which
+       fails when the model's currents at the transistor codes miss the
+       calibrated outputs by more than 0.1%). The drift bench follows the
+       same rule for its held codes at 27 C.
    * - R5
      - A cal bench that starts from settled bias would pass while a real
        power-up trims branches 0 to 2 with starved cascodes.

@@ -170,3 +170,58 @@ each with its own diffusion, placed by the script.
 Magic reads bare box values in lambda, and getcell places a cell by its origin
 only with child and parent coordinates, so the first placements landed off
 grid. Every coordinate in the layout scripts carries an explicit um.
+
+21  Bench device moved the fitted currents
+==========================================
+
+The model's held-code deck first carried a replica of one base source on
+pbias, to read the PMOS gm/Id at the branches' current density. With it, the
+held outputs of one mismatch draw (typical, sample 30002) came out 0.65% below
+the calibration's, all four alike, while the draw without it agreed within
+0.03%. The replica followed the IP in the deck, so its own draw should not have
+moved the IP's. The cause was not found. The replica was removed, and the
+PMOS gm/Id is read on the master's own MP2a, which is in the schematic.
+
+22  Model node integrated through its reset
+===========================================
+
+The first model held the comparison node at vref only at the events that
+reset it, and went on integrating the branch current while sa_clk was high.
+The next window then started from far off vref, and a branch 0.5 nA above the
+threshold was judged low. The model now sets the node current to zero while
+the node is held, and a hand trace of every decision gave the expected codes.
+
+23  Figure names read as numbers
+================================
+
+The model read its figures file with $sscanf and "step%d_%d", and Verilog's
+%d takes underscores as digit separators, so step0_0 was read as one number
+and rejected. The indices are now read by hand. A figure given twice was also
+counted as two required figures, so a file that repeated base0 and lacked
+base1 was accepted. Each required figure now has its own flag, and a repeat
+or a gap stops the run.
+
+24  Logic bench passed on a VVP error
+=====================================
+
+A string case statement made vvp print "VVP ERROR" on stderr and still exit
+with status 0, and the bench reported no failure. The case statement was
+replaced by an if chain, and the logic command now fails a run that writes
+anything to stderr. An exact decision boundary also needs exact arithmetic,
+so the bench rounds every current to a multiple of 2^-40 A.
+
+25  Flow timing traps
+=====================
+
+With its output delay counted from the registers' mean clock arrival, sa_clk
+showed a hold slack of -0.3 ns and a setup slack of -15.2 us, because sa_clk
+is clk gated at the root of the tree. It is now timed against the falling
+edge of clk from the clock port. With a 0.1 ns hold margin the flow left a
+removal slack of 0.06 ns at the fast corner once the 5% derate was applied,
+so the derates are now in the SDC and the flow repairs against them (0.16 ns).
+The flow's port buffering chose a clock delay cell for every port, so
+buffer_ports is given buf_2. Synthesis read the clock period from the SDC's
+text as picoseconds and got the literal "$period", so the period is given to
+synthesis in picoseconds. The route's DRC report is empty when routing is
+clean, so the violation count is read from the router's last count and a
+completed detail route.
