@@ -5,7 +5,7 @@ CONFIG   := signoff/olobias_trim.toml
 BUILD    := build
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all cal flow layout extracted pictures test test-measure test-merge test-figures test-model test-logic test-flow \
+.PHONY: all cal flow layout extracted pictures plots test test-measure test-merge test-figures test-model test-logic test-flow \
         test-sequencer test-cosim \
         crossings mismatch-typical mismatch-corners clean
 
@@ -62,6 +62,12 @@ pictures: $(DRAWN:%=doc/plots/%_layout.png)
 
 doc/plots/%_layout.png: $(BUILD)/layout/%.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
+
+# Datasheet plots from a nominal run at typical and the draws that
+# mismatch-typical leaves in build/mismatch_typical. gnuplot draws them.
+plots: all
+	signoff sim $(CONFIG) cal hold model --corner typical --samples 0 --out $(BUILD)/plots_run
+	tclsh scripts/plots.tcl $(BUILD)/plots_run $(BUILD)/mismatch_typical doc/plots
 
 # ----------------------------------------------------------------------------
 # Sequencer layout

@@ -64,7 +64,13 @@ save i(vvdd) i(vout0) i(vout1) i(vout2) i(vout3) done
 + @m.xdut.xcompare.xcopy_casc.msky130_fd_pr__nfet_01v8[id]
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
++ xdut.cal xdut.xcompare.vref sa_clk cmp sel0
 tran 100n $&finish 0 1u uic
+
+* The comparison node and the decisions, for the datasheet's transient plot
+set wr_singlescale
+set wr_vecnames
+wrdata cal_wave v(xdut.cal) v(xdut.xcompare.vref) sa_clk cmp sel0
 
 * ----------------------------------------------------------------------------
 * Events

@@ -51,7 +51,7 @@ proc calibration_plot {} {
     set period [expr {1.0 / 32768}]
     set release [expr {10e-6 + 8 * $period}]
     set from [expr {$release + 3.5 * $period}]
-    set to   [expr {$release + 10.2 * $period}]
+    set to   [expr {$release + 10.5 * $period}]
 
     set rows {}
     foreach time [dict get $table time] node [dict get $table v(xdut.cal)] \
@@ -67,12 +67,14 @@ proc calibration_plot {} {
         error "$folder: [llength $rows] points in branch 0's search"
     }
     set data [write_data calibration.dat $rows]
+    set left  [expr {($from - $release) * 1e6}]
+    set right [expr {($to - $release) * 1e6}]
     set word [expr {int([measure::need $figures word0])}]
     gnuplot calibration_transient [subst -nocommands {
 set multiplot layout 2,1 title "Branch 0 search at typical, schematic and extracted blocks (final code $word)"
 set lmargin 10
 set ylabel "cal node (V)"
-set xrange [[expr {3.5 * $period * 1e6}]:[expr {10.2 * $period * 1e6}]]
+set xrange [$left:$right]
 set grid
 set key top right
 plot '$data' using 1:2 with lines lw 1.5 title 'cal', '' using 1:3 with lines dt 2 title 'vref'
