@@ -145,7 +145,7 @@ table.
        2-by-2 composites (864 um2). The PMOS gate area of a branch is
        2,400 um2 against 1,856 um2 in the first cut.
      - pretrim_spread (reported) and spread_mismatch (cal bench); the 50-draw
-       run at typical (doc/runs.rst)
+       run at typical (the recorded runs)
    * - F2
      - Opening the NMOS cascode feed at its drain when copy_en fell kicked
        pbias by 1.9 mV, and all four outputs fell 4.4% at the done edge.
@@ -169,9 +169,9 @@ table.
      - The dominant path is capacitive current from vdd into the output node
        through the output devices' drain junctions and overlap. 40 dB needs
        under about 1.6 fF from vdd to an output, which a PMOS output in an
-       n-well on vdd cannot give. The best mend measured (narrower cascodes
-       and 3.9 pF from pcasc to vdd) gave 10 dB more and cost the mirror its
-       headroom at slow_cold, so it was not taken.
+       n-well on vdd cannot give. Three mends were measured (the recorded
+       runs, section 5). The best, an RC filter on the IP's supply, gave
+       15.0 dB at slow_cold for 19,900 um2 of MIM, so none was taken.
      - psrr_stretch (printed, gates nothing), listed in signoff/pending
    * - F5
      - The noise line of the spread budget had no bench.
@@ -188,7 +188,7 @@ table.
        resistor leg's current that pbias follows, and its own offset is
        divided by 1 + ln K. MN1 and MN2 are 128 and 512 um2.
      - output_low and output_high at every corner; the 16-draw runs at
-       slow_cold and fast_hot (doc/runs.rst)
+       slow_cold and fast_hot (the recorded runs)
    * - C1
      - sel, copy_en and done changed on one edge, and branch 3 was still
        reconnecting to its pin at done.

@@ -62,6 +62,9 @@ sigma of 0.65% over these draws (188.5 nA mean), against 2.4% in the first
 cut. The cal bench's post script, run on each draw's results, gives a
 ready_error below 0.004% in every draw.
 
+The target was run again on commit a3fcc8c, whose circuits are those of
+commit 275235b, for the datasheet's spread plot, and gave the same figures.
+
 An earlier run of the same target with the schematics of every block, on
 commit a9f8e1c before the outputs were centred, gave a worst calibrated
 spread of 1.03% and an untrimmed spread of 0.25% to 1.74%.
@@ -166,3 +169,53 @@ fast_hot_low ended with branch 3 one code above the others on a nominal run
 (1.0% spread), because that corner's untrimmed current sat on a decision
 boundary. The overflow is mended by a 1 TOhm shunt on every node (design
 failure 14); the rerun above ended with all four codes equal.
+
+5  Supply rejection attempts
+============================
+
+Three changes to the circuit were tried against the 40 dB stretch row of
+supply rejection at 100 kHz, each on a copy of the project with every block
+as a schematic and ``signoff sim signoff/olobias_trim.toml psrr --schematic
+--samples 0``. None was taken. The design as built gives 6.4, 4.0 and 9.7 dB
+on the schematic at typical, slow_cold and fast_hot, and -2.8, -4.8 and
+0.1 dB with both drawn blocks extracted. The attempts are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Change
+     - typical
+     - slow_cold
+     - fast_hot
+     - Cost
+   * - Narrower cascodes, 3.9 pF from pcasc to vdd
+     - 16.7 dB
+     - not run
+     - not run
+     - mirror 0.105 V short of saturation at slow_cold
+   * - 3.9 pF MIM from pcasc to vdd and 9.8 pF MIM from pbias to vdd, sizes
+       kept
+     - 8.2 dB
+     - 5.8 dB
+     - 11.4 dB
+     - 6,800 um2 of MIM
+   * - The IP's whole supply through 100 kOhm of res_xhigh_po, with 40 pF of
+       MIM to vss
+     - 16.6 dB
+     - 15.0 dB
+     - 19.8 dB
+     - 19,900 um2 of MIM, 124 mV drop at slow_cold
+
+The first attempt was made in an earlier revision and only typical was
+recorded. In the second, an AC probe at typical showed the ripple on the
+branches' source-gate voltage falling from 2.2 to 1.4 mV per volt and on
+pcasc from 86 to 20 mV per volt, while the output ripple fell only from 27%
+to 22% per volt. The rest is capacitive current from vdd into the base node
+and the output, about 54 fF at 100 kHz, through the drain junctions of the
+cascodes and steering devices in n-wells on vdd. In the third, the hold bench
+at slow_cold gave a supply change of 0.043% and a compliance of 0.03%, apart
+from one DC point at 0.4 V that converged to a false solution. 40 dB needs
+about 25 dB more than that filter gives, which takes a corner 18 times lower,
+about 720 pF at 100 kOhm, or a regulator of its own for the IP.

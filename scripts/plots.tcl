@@ -110,15 +110,17 @@ proc spread_plot {} {
     }
     set model_data      [write_data model_draws.dat $model_rows]
     set transistor_data [write_data transistor_draws.dat $transistor_rows]
+    set model_count      [llength $model_rows]
+    set transistor_count [llength $transistor_rows]
     gnuplot mismatch_spread [subst -nocommands {
-set title "Spread at typical: [llength $model_rows] model draws and [llength $transistor_rows] transistor draws"
+set title "Spread at typical, $model_count model draws and $transistor_count transistor draws"
 set xlabel "untrimmed spread (%)"
 set ylabel "calibrated spread (%)"
 set grid
 set key top left
 set xrange [0:*]
 set yrange [0:2]
-plot '$model_data' using 1:2 with dots lc rgb '#8080a0' title 'model', \\
+plot '$model_data' using 1:2 with points pt 7 ps 0.15 lc rgb '#9090b0' title 'model', \\
      '$transistor_data' using 1:2 with points pt 7 ps 0.8 lc rgb '#c00000' title 'transistors, extracted blocks', \\
      1.5 with lines dt 2 lc rgb 'black' title 'specification, 1.5%'
 }]
@@ -152,13 +154,14 @@ proc held_plot {} {
     foreach {word path} $compliance_files {
         lappend compliance_plot "'$path' using 1:2 with linespoints pt 7 ps 0.5 title 'code $word'"
     }
+    set compliance_plot [join $compliance_plot ", "]
     gnuplot held_outputs [subst -nocommands {
 set multiplot layout 1,2 title "Held codes at typical, schematic and extracted blocks"
 set grid
 set ylabel "output current (nA)"
 set xlabel "output voltage (V)"
 set key bottom right
-plot [join $compliance_plot ", "]
+plot $compliance_plot
 set xlabel "supply (V)"
 plot for [column=2:5] '$supply_data' using 1:column with linespoints pt 7 ps 0.5 title sprintf('iout%d', column - 2)
 unset multiplot
