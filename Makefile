@@ -23,7 +23,7 @@ $(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv | $(BUILD)
 # ----------------------------------------------------------------------------
 # Model benches
 # ----------------------------------------------------------------------------
-MODEL := model/olobias_model.sv rtl/sequencer.sv
+MODEL := model/olobias_ip.sv model/olobias_model.sv rtl/sequencer.sv
 
 $(BUILD)/model_codes.vvp: $(MODEL) model/codes_tb.sv | $(BUILD)
 	$(IVERILOG) -s codes_tb -o $@ $^

@@ -19,24 +19,7 @@ module codes_tb;
   logic        sa_clk;
   logic        done;
 
-  sequencer sequencer (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .cmp     (cmp),
-    .code    (code),
-    .sel     (sel),
-    .copy_en (copy_en),
-    .sa_clk  (sa_clk),
-    .done    (done)
-  );
-
-  olobias_model model (
-    .code    (code),
-    .sel     (sel),
-    .copy_en (copy_en),
-    .sa_clk  (sa_clk),
-    .cmp     (cmp)
-  );
+  olobias_ip ip (.*);
 
   always #(HALF_PERIOD) clk = ~clk;
 
@@ -54,7 +37,7 @@ module codes_tb;
     if (!$value$plusargs("out=%s", out_path)) begin
       $fatal(1, "codes_tb: no +out=PATH");
     end
-    model.load_figures(path);
+    ip.model.load_figures(path);
     out = $fopen(out_path, "w");
     if (out == 0) begin
       $fatal(1, "codes_tb: cannot write %s", out_path);
@@ -65,7 +48,7 @@ module codes_tb;
     repeat (RESET_CYCLES) @(posedge clk);
 
     for (int branch = 0; branch < 4; branch++) begin
-      $fdisplay(out, "model_pre%0d = %.6e", branch, model.output_amps(branch));
+      $fdisplay(out, "model_pre%0d = %.6e", branch, ip.model.output_amps(branch));
     end
 
     #(HALF_PERIOD / 2) rst_n = 1'b1;
@@ -82,7 +65,7 @@ module codes_tb;
 
     for (int branch = 0; branch < 4; branch++) begin
       $fdisplay(out, "model_word%0d = %0d", branch, code[5*branch +: 5]);
-      $fdisplay(out, "model_post%0d = %.6e", branch, model.output_amps(branch));
+      $fdisplay(out, "model_post%0d = %.6e", branch, ip.model.output_amps(branch));
     end
     $fclose(out);
     $finish;

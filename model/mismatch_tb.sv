@@ -38,24 +38,7 @@ module mismatch_tb;
   logic        sa_clk;
   logic        done;
 
-  sequencer sequencer (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .cmp     (cmp),
-    .code    (code),
-    .sel     (sel),
-    .copy_en (copy_en),
-    .sa_clk  (sa_clk),
-    .done    (done)
-  );
-
-  olobias_model model (
-    .code    (code),
-    .sel     (sel),
-    .copy_en (copy_en),
-    .sa_clk  (sa_clk),
-    .cmp     (cmp)
-  );
+  olobias_ip ip (.*);
 
   always #(HALF_PERIOD) clk = ~clk;
 
@@ -132,11 +115,11 @@ module mismatch_tb;
     real high;
     real low;
     real sum;
-    high = model.output_amps(0);
+    high = ip.model.output_amps(0);
     low  = high;
     sum  = 0.0;
     for (int branch = 0; branch < 4; branch++) begin
-      amps = model.output_amps(branch);
+      amps = ip.model.output_amps(branch);
       if (amps > high) high = amps;
       if (amps < low)  low  = amps;
       sum += amps;
@@ -148,13 +131,13 @@ module mismatch_tb;
     real common;
     common = common_sigma * normal();
     for (int branch = 0; branch < 4; branch++) begin
-      model.base_amps[branch] = nominal_base * (1.0 + common + base_sigma * normal());
+      ip.model.base_amps[branch] = nominal_base * (1.0 + common + base_sigma * normal());
       for (int k = 0; k < 5; k++) begin
-        model.step_amps[branch][k] = nominal_step[k] * (1.0 + common + bit_sigma[k] * normal());
+        ip.model.step_amps[branch][k] = nominal_step[k] * (1.0 + common + bit_sigma[k] * normal());
       end
     end
-    model.copy_amps      = nominal_copy * (1.0 + copy_sigma * normal());
-    model.half_step_amps = nominal_half * (1.0 + half_sigma * normal());
+    ip.model.copy_amps      = nominal_copy * (1.0 + copy_sigma * normal());
+    ip.model.half_step_amps = nominal_half * (1.0 + half_sigma * normal());
   endtask
 
   task automatic calibrate(output real untrimmed, output real calibrated);
@@ -198,13 +181,13 @@ module mismatch_tb;
     nmos_gm_id     = real_argument("nmos_gm_id");
     resistor_volts = real_argument("resistor_volts");
 
-    model.load_figures(path);
-    nominal_base = model.base_amps[0];
+    ip.model.load_figures(path);
+    nominal_base = ip.model.base_amps[0];
     for (int k = 0; k < 5; k++) begin
-      nominal_step[k] = model.step_amps[0][k];
+      nominal_step[k] = ip.model.step_amps[0][k];
     end
-    nominal_copy = model.copy_amps;
-    nominal_half = model.half_step_amps;
+    nominal_copy = ip.model.copy_amps;
+    nominal_half = ip.model.half_step_amps;
     compute_sigmas();
 
     out = $fopen(out_path, "w");

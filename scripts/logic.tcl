@@ -12,8 +12,8 @@ namespace eval logic {
 
     # bench top, figure it prints, sources from the project root
     variable items {
-        logic_tb failures        {model/olobias_model.sv rtl/sequencer.sv tests/logic_tb.sv}
-        reset_tb unknown_outputs {model/olobias_model.sv rtl/sequencer.sv tests/reset_tb.sv}
+        logic_tb failures        {model/olobias_ip.sv model/olobias_model.sv rtl/sequencer.sv tests/logic_tb.sv}
+        reset_tb unknown_outputs {model/olobias_ip.sv model/olobias_model.sv rtl/sequencer.sv tests/reset_tb.sv}
     }
 }
 

@@ -32,24 +32,7 @@ module logic_tb;
   logic        sa_clk;
   logic        done;
 
-  sequencer sequencer (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .cmp     (cmp),
-    .code    (code),
-    .sel     (sel),
-    .copy_en (copy_en),
-    .sa_clk  (sa_clk),
-    .done    (done)
-  );
-
-  olobias_model model (
-    .code    (code),
-    .sel     (sel),
-    .copy_en (copy_en),
-    .sa_clk  (sa_clk),
-    .cmp     (cmp)
-  );
+  olobias_ip ip (.*);
 
   always #(HALF_PERIOD) clk = ~clk;
 
@@ -112,16 +95,16 @@ module logic_tb;
   task automatic load_model();
     round_figures();
     for (int branch = 0; branch < 4; branch++) begin
-      model.base_amps[branch] = base_amps[branch];
+      ip.model.base_amps[branch] = base_amps[branch];
       for (int k = 0; k < 5; k++)
-        model.step_amps[branch][k] = step_amps[branch][k];
+        ip.model.step_amps[branch][k] = step_amps[branch][k];
     end
-    model.copy_amps          = copy_amps;
-    model.half_step_amps     = half_step_amps;
-    model.leak_amps          = leak_amps;
-    model.vref_volts         = 0.6;
-    model.node_farads        = 130e-15;
-    model.latch_offset_volts = 0.0;
+    ip.model.copy_amps          = copy_amps;
+    ip.model.half_step_amps     = half_step_amps;
+    ip.model.leak_amps          = leak_amps;
+    ip.model.vref_volts         = 0.6;
+    ip.model.node_farads        = 130e-15;
+    ip.model.latch_offset_volts = 0.0;
   endtask
 
   // --------------------------------------------------------------------------

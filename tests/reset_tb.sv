@@ -21,24 +21,7 @@ module reset_tb;
   logic        sa_clk;
   logic        done;
 
-  sequencer sequencer (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .cmp     (cmp),
-    .code    (code),
-    .sel     (sel),
-    .copy_en (copy_en),
-    .sa_clk  (sa_clk),
-    .done    (done)
-  );
-
-  olobias_model model (
-    .code    (code),
-    .sel     (sel),
-    .copy_en (copy_en),
-    .sa_clk  (sa_clk),
-    .cmp     (cmp)
-  );
+  olobias_ip ip (.*);
 
   always #(HALF_PERIOD) clk = ~clk;
 

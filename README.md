@@ -135,7 +135,7 @@ run shared the 8 cores.
 | cells/ | one SPICE subcircuit a block, and the top |
 | layout/ | Magic Tcl scripts of the drawn blocks |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| model/ | the real-number model and its two Icarus benches |
+| model/ | the real-number model, its pairing with the sequencer and its two Icarus benches |
 | flow/ | the sequencer's OpenROAD flow script, its SDC and its timing and report scripts |
 | benches/ | ngspice decks, the bench harness and the crossing corners |
 | scripts/ | Tcl measurement code, the drift, model and logic commands, the finger merge and the plot scripts |
