@@ -6,7 +6,7 @@ BUILD    := build
 IVERILOG := iverilog -g2012 -Wall
 
 .PHONY: all cal flow layout extracted pictures plots test test-measure test-merge test-figures test-model test-logic test-flow \
-        test-sequencer test-cosim \
+        test-signoff-all test-sequencer test-cosim \
         crossings mismatch-typical mismatch-corners clean
 
 all: $(BUILD)/sequencer.vvp $(BUILD)/model_codes.vvp $(BUILD)/model_mismatch.vvp extracted
@@ -124,6 +124,9 @@ test-model:
 test-flow:
 	tclsh tests/test_flow.tcl
 
+test-signoff-all:
+	tclsh tests/test_signoff_all.tcl
+
 test-sequencer: $(BUILD)/sequencer_tb.vvp
 	vvp -n $<
 
@@ -137,10 +140,14 @@ test-cosim: $(BUILD)/sequencer.vvp
 	    test $$status -eq 0 && grep -q "cosim_smoke: pass" cosim_smoke.log
 
 # Every configuration in signoff/ is run whole, and each prints its verdict.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The whole-circuit one starts on every core, with the mirror's beside it on
+# two. The trim array's starts once the whole-circuit spec check has ended,
+# on the cores that its fault runs leave idle, so that the three end close
+# together.
+SIGNOFF_RUNS := signoff/olobias_trim.toml:8 signoff/dist_mirror.toml:2:early signoff/trim_array.toml:7
 
-test: all test-measure test-merge test-figures test-model test-logic test-flow test-sequencer test-cosim
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+test: all test-measure test-merge test-figures test-model test-logic test-flow test-signoff-all test-sequencer test-cosim
+	tclsh scripts/signoff_all.tcl $(BUILD) $(SIGNOFF_RUNS)
 
 clean:
 	rm -rf $(BUILD)

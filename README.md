@@ -101,7 +101,7 @@ Two commands do all the set-up and checking, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make cal` | builds the sequencer and the model, draws and extracts the layouts, and runs the calibration bench at typical (the main job) |
-| `make test` | runs the project's own tests, then `signoff run` on every configuration in signoff/ |
+| `make test` | runs the project's own tests, then `signoff run` on every configuration in signoff/, side by side |
 
 The project needs the `signoff` command, ngspice 45 with its Icarus shim
 (ivlng), Icarus Verilog, Magic 8.3 with the kit's device generators, netgen,
@@ -117,16 +117,21 @@ uses and fails when `signoff` prints `SIGNOFF FAIL`.
 
 One calibration run at typical takes 1.9 CPU minutes on one thread with both
 drawn blocks extracted (`signoff sim signoff/olobias_trim.toml cal --corner
-typical --samples 0`, 115 s), against a budget of 1.5 minutes. A model bench
-run, which calibrates, runs the held deck and the 4,000 model draws, takes
-about 2.4 CPU minutes. The sign-off makes 35 whole-circuit calibrations in
-signoff/olobias_trim.toml (19 cal, 6 startup and 10 in the drift bench) and 7
-more in the model bench, 9 in signoff/dist_mirror.toml and about 19 in
-signoff/trim_array.toml, 3 hold runs of about 6 CPU minutes each, the model
-fault's 6 model runs, one OpenROAD flow of about 2 CPU minutes, and short
-psrr, loop, noise and logic runs. `signoff run signoff/olobias_trim.toml`
-alone took 175 CPU minutes on commit a3fcc8c, in 39 minutes while another
-run shared the 8 cores.
+typical --samples 0`, 115 s), against a budget of 1.5 minutes, and about 2.7
+minutes when all 8 cores are busy. A model bench run is that calibration, a
+held deck of 13 s and 4,000 model draws of 4 s. The sign-off makes 42
+whole-circuit calibrations in signoff/olobias_trim.toml (19 cal, 6 startup,
+10 in the drift bench and 7 in the model bench), 9 in
+signoff/dist_mirror.toml and 19 in signoff/trim_array.toml, 6 more in the
+model fault, 3 hold runs of about 6 CPU minutes each, one OpenROAD flow of
+about 2 CPU minutes, and short psrr, loop, noise and logic runs.
+
+Run one after another, the three configurations took 39 minutes 43 seconds
+and 216.5 CPU minutes in `.ci/run` on a clean clone of commit 5e4d770, with
+nothing beside it and an empty HOME. That is over the 30 minutes that CI aims
+at, and 216.5 CPU minutes alone take 27 minutes of 8 cores. The whole-circuit
+configuration's fault runs also left six cores idle for 8 minutes, so `make
+test` now runs the configurations side by side (scripts/signoff_all.tcl).
 
 ## 4  Files
 
@@ -138,7 +143,7 @@ run shared the 8 cores.
 | model/ | the real-number model, its pairing with the sequencer and its two Icarus benches |
 | flow/ | the sequencer's OpenROAD flow script, its SDC and its timing and report scripts |
 | benches/ | ngspice decks, the bench harness and the crossing corners |
-| scripts/ | Tcl measurement code, the drift, model and logic commands, the finger merge and the plot scripts |
+| scripts/ | Tcl measurement code, the drift, model and logic commands, the finger merge, the plot scripts and the side-by-side sign-off runs |
 | tests/ | tests of the measurement code, the finger merge, the model, the logic and the flow, with their cases, the logic benches and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet, the design review table, the design failures, the recorded runs and the plots |
