@@ -225,3 +225,15 @@ text as picoseconds and got the literal "$period", so the period is given to
 synthesis in picoseconds. The route's DRC report is empty when routing is
 clean, so the violation count is read from the router's last count and a
 completed detail route.
+
+26  CI over its time
+====================
+
+With the model, logic and flow benches in, ``.ci/run`` took 39 minutes 43
+seconds and 216.5 CPU minutes, against the 30 minutes that CI aims at. The
+configurations ran one after another, and the whole-circuit configuration's
+fault runs, two cores each, left six cores idle for 8 minutes while the model
+fault's six runs went through three at a time. The configurations now run side
+by side (24 minutes 48 seconds). The side-by-side script first started its
+runs with exec and never waited for them, so the shell's timer left out their
+CPU time. It now opens each run as a pipeline and closes it at the end.

@@ -52,7 +52,9 @@ proc start {entry} {
     regexp {^(.+\.toml):([0-9]+)} $entry -> config jobs
     set log [file normalize [file join $build signoff_[file rootname [file tail $config]].log]]
     file delete -force $log $log.status
-    exec sh -c "signoff run -j $jobs $config > '$log' 2>&1; echo \$? > '$log.status'" &
+    # A pipeline rather than exec &, so that closing it waits for the run and
+    # its CPU time counts towards this script's.
+    set ::pipes($log) [open "|sh -c {signoff run -j $jobs $config > '$log' 2>&1; echo \$? > '$log.status'}" r]
     puts "signoff run -j $jobs $config started at [clock format [clock seconds] -format %T]"
     flush stdout
     return $log
@@ -92,6 +94,7 @@ foreach log $logs {
     while {![ended $log]} {
         after 2000
     }
+    catch {close $pipes($log)}
 }
 
 # ----------------------------------------------------------------------------
