@@ -148,7 +148,8 @@ The rows of the specification and the design's own rows are listed in the
 following table, with the worst figure over the corners and seeds that each
 row names and the typical figure, which is the median over the seeds at
 typical where seeds are drawn. Every figure comes from ``signoff run
-signoff/olobias_trim.toml`` on commit a3fcc8c. Rows marked extracted are
+signoff/olobias_trim.toml`` on commit a3fcc8c, and the CI run on a clean
+clone of commit 9dd4c1b gave the same figures. Rows marked extracted are
 simulated with the distribution mirror and the four trim arrays from their
 extracted layouts, and the master, cascode bias, comparison and top from
 their schematics with junction areas and estimated wire loads. signoff prints
@@ -302,7 +303,7 @@ the hold bench on commit a3fcc8c, with both drawn blocks extracted.
 The two drawn blocks have their own configurations, in which the block is
 simulated from its extracted layout and every other block from its
 schematic. Their rows are listed in the following table, from the CI run on
-a clean clone of commit 6d94ad4. Neither block has changed since.
+a clean clone of commit 9dd4c1b.
 
 .. list-table::
    :header-rows: 1

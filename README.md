@@ -34,7 +34,8 @@ switched off once calibration is done.
 The table below gives the worst figure of each row over the corners and seeds
 that the row names, and its margin to the limit. Every figure is from
 `signoff run signoff/olobias_trim.toml` on commit a3fcc8c, which ended with
-SIGNOFF PASS. The distribution mirror and the trim arrays are simulated from
+SIGNOFF PASS, and the CI run on a clean clone of commit 9dd4c1b gave the same
+figures. The distribution mirror and the trim arrays are simulated from
 their extracted layouts (parallel fingers merged, every extracted capacitor
 kept), and the master, cascode bias, comparison and top from their schematics
 with junction areas and estimated wire loads. signoff labels these rows "on
@@ -70,8 +71,7 @@ behind them.
 
 The drawn blocks' own configurations simulate each block from its extracted
 layout, and both signed off (SIGNOFF PASS) in the CI run on a clean clone of
-commit 6d94ad4, with the rows of the following table. Neither block has
-changed since.
+commit 9dd4c1b, with the rows of the following table.
 
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
@@ -81,8 +81,7 @@ changed since.
 | trim_array | error against the copy, each corner | at most 1.5% | 0.54% | typical |
 
 Four planted faults, each a patch that signoff applies to a copy, are listed
-in the following table. The first three were caught in the run on commit
-a3fcc8c and the layout fault in the run on commit 6d94ad4.
+in the following table. All four were caught in the CI run on commit 9dd4c1b.
 
 | Fault | Slip | Caught by |
 |---|---|---|
