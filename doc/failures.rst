@@ -233,7 +233,8 @@ With the model, logic and flow benches in, ``.ci/run`` took 39 minutes 43
 seconds and 216.5 CPU minutes, against the 30 minutes that CI aims at. The
 configurations ran one after another, and the whole-circuit configuration's
 fault runs, two cores each, left six cores idle for 8 minutes while the model
-fault's six runs went through three at a time. The configurations now run side
-by side (24 minutes 48 seconds). The side-by-side script first started its
-runs with exec and never waited for them, so the shell's timer left out their
-CPU time. It now opens each run as a pipeline and closes it at the end.
+fault's six runs went through three at a time. The configurations now run
+side by side (24 minutes 3 seconds and 173.4 CPU minutes). The side-by-side
+script first started its runs with exec and never waited for them, so the
+shell's timer left out their CPU time. It now opens each run as a pipeline
+and closes it at the end.

@@ -133,12 +133,13 @@ configuration's fault runs also left six cores idle for 8 minutes, so `make
 test` now runs the configurations side by side (scripts/signoff_all.tcl).
 The whole-circuit configuration starts on all 8 cores with the mirror's
 beside it on two, and the trim array's starts on seven once the whole-circuit
-spec check has ended. Run that way, `.ci/run` took 24 minutes 48 seconds on a
-clean clone of commit 9dd4c1b, with the specification's shared folder beside
-it and an empty HOME, and every configuration ended with SIGNOFF PASS. That
-run's timer did not count the CPU time of the side-by-side runs, which the
-script did not wait for, so the CPU time of the whole run is the 216.5 CPU
-minutes of the run one after another, which makes the same simulations.
+spec check has ended. Run that way, `.ci/run` took 24 minutes 3 seconds and
+173.4 CPU minutes (with 1.8 minutes of system time) on a clean clone of
+commit cbc4264, with nothing beside it and an empty HOME, and 24 minutes 48
+seconds on commit 9dd4c1b with the specification's shared folder beside it.
+Every configuration ended with SIGNOFF PASS in both. The side-by-side run
+took less CPU time than the run one after another, for a cause that was not
+measured.
 
 ## 4  Files
 
