@@ -21,6 +21,27 @@ proc expect_error {script pattern} {
     }
 }
 
+# Exit status, stdout and stderr of a child process run under catch, with its
+# stderr sent to stderr_file, which is deleted here. A child that could not
+# start is an error, not a failing status.
+proc child_result {what code output options stderr_file} {
+    set status 0
+    if {$code} {
+        set error_code [dict get $options -errorcode]
+        if {[lindex $error_code 0] ne "CHILDSTATUS"} {
+            file delete $stderr_file
+            error "$what did not run: $output"
+        }
+        set status [lindex $error_code 2]
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    set channel [open $stderr_file r]
+    set errors [read $channel]
+    close $channel
+    file delete $stderr_file
+    list $status $output [string trim $errors]
+}
+
 # ----------------------------------------------------------------------------
 # Runner
 # ----------------------------------------------------------------------------

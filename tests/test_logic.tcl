@@ -66,7 +66,6 @@ proc command_run {folder} {
     array unset env SIGNOFF_*
     set env(SIGNOFF_DIR) $folder
     close [file tempfile stderr_file]
-    set status 0
     try {
         set code [catch {
             exec [info nameofexecutable] $::command 2> $stderr_file
@@ -75,20 +74,7 @@ proc command_run {folder} {
         array unset env SIGNOFF_*
         array set env $saved
     }
-    if {$code} {
-        set error_code [dict get $options -errorcode]
-        if {[lindex $error_code 0] ne "CHILDSTATUS"} {
-            file delete $stderr_file
-            error "logic.tcl did not run: $output"
-        }
-        set status [lindex $error_code 2]
-        regsub {\nchild process exited abnormally$} $output "" output
-    }
-    set channel [open $stderr_file r]
-    set errors [read $channel]
-    close $channel
-    file delete $stderr_file
-    list $status $output [string trim $errors]
+    child_result logic.tcl $code $output $options $stderr_file
 }
 
 # ----------------------------------------------------------------------------

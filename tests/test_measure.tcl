@@ -50,22 +50,8 @@ proc capture_transform {command channel args} {
 proc child {body} {
     set script "source [list $::library]\n$body\n"
     close [file tempfile stderr_file]
-    set status 0
     set code [catch {exec [info nameofexecutable] << $script 2> $stderr_file} output options]
-    if {$code} {
-        set error_code [dict get $options -errorcode]
-        if {[lindex $error_code 0] ne "CHILDSTATUS"} {
-            file delete $stderr_file
-            error "child tclsh failed to run: $output"
-        }
-        set status [lindex $error_code 2]
-        regsub {\nchild process exited abnormally$} $output "" output
-    }
-    set channel [open $stderr_file r]
-    set errors [read $channel]
-    close $channel
-    file delete $stderr_file
-    list $status $output [string trim $errors]
+    child_result "child tclsh" $code $output $options $stderr_file
 }
 
 # ----------------------------------------------------------------------------
