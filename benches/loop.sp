@@ -36,18 +36,22 @@ ccmp   cmp   0 5f
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 + copy_en sa_clk cmp gate nbias m2_hold
-Xmaster   vdd vss pbias nbias gate pcasc master_core
-Xcascode  vdd vss pbias nbias pcasc ncasc cascode_bias
-Xmirror   vdd pbias pcasc base0 base1 base2 base3 dist_mirror
-Xtrim0    vdd vss pbias pcasc base0 dump iout0 cal sel0 code0  code1  code2  code3  code4  trim_array
-Xtrim1    vdd vss pbias pcasc base1 dump iout1 cal sel1 code5  code6  code7  code8  code9  trim_array
-Xtrim2    vdd vss pbias pcasc base2 dump iout2 cal sel2 code10 code11 code12 code13 code14 trim_array
-Xtrim3    vdd vss pbias pcasc base3 dump iout3 cal sel3 code15 code16 code17 code18 code19 trim_array
+Xmaster   vdd vss pbias nbias gate pcasc pon pout master_core
+Xcascode  vdd vss pbias nbias pcasc ncasc pon pout cascode_bias
+Xmirror   vdd pbias sum0 sum1 sum2 sum3 dist_mirror
+Xtrim0    vdd vss pbias pon pout sum0 dump iout0 cal sel0 code0  code1  code2  code3  code4  trim_array
+Xtrim1    vdd vss pbias pon pout sum1 dump iout1 cal sel1 code5  code6  code7  code8  code9  trim_array
+Xtrim2    vdd vss pbias pon pout sum2 dump iout2 cal sel2 code10 code11 code12 code13 code14 trim_array
+Xtrim3    vdd vss pbias pon pout sum3 dump iout3 cal sel3 code15 code16 code17 code18 code19 trim_array
 Xcompare  vdd vss nbias ncasc copy_en sa_clk cal cmp compare
 XMDUMP    dump dump vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-CWCAL     cal  vss 60f
-CWDUMP    dump vss 80f
+CWCAL     cal   vss 60f
+CWDUMP    dump  vss 80f
 CWPB      pbias vdd 300f
+CWS0      sum0  vdd 20f
+CWS1      sum1  vdd 20f
+CWS2      sum2  vdd 20f
+CWS3      sum3  vdd 20f
 
 * MN2 gate load
 XMN2L     m2_hold nbias rsrc_load vss sky130_fd_pr__nfet_01v8 W=64 L=8 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
@@ -65,6 +69,13 @@ vopen2  open2    0 0.6
 vopen3  open3    0 0.6
 ccmpo   cmp_open 0 5f
 vgate   gate     0 dc 0.45 ac 1
+
+* The comparison node has no DC level of its own while a branch and the copy
+* face each other, and the operating point could land on either clamp. Each
+* top's node is held at its vref during calibration, as the node reset holds
+* it between decisions, and follows the idle vref (ground) otherwise.
+ecal    xdut.cal  0 xdut.xcompare.vref  0 {copy}
+ecalo   xopen.cal 0 xopen.xcompare.vref 0 {copy}
 vm2     m2_hold  0 dc 0.45
 
 .control

@@ -49,7 +49,29 @@ end
 if rejection3 < psrr_db
   let psrr_db = rejection3
 end
+
+* Ripple that each rail and summing node misses against vdd, mV/V
+let pbias_mv  = 1000*abs(v(xdut.pbias) - v(vdd))
+let pcasc_mv  = 1000*abs(v(xdut.pcasc) - v(vdd))
+let pon_mv    = 1000*abs(v(xdut.pon) - v(vdd))
+let pout_mv   = 1000*abs(v(xdut.pout) - v(vdd))
+let sum0_mv   = 1000*abs(v(xdut.sum0) - v(vdd))
+let sum3_mv   = 1000*abs(v(xdut.sum3) - v(vdd))
 print op1.bias0 rejection0 rejection1 rejection2 rejection3
+print pbias_mv pcasc_mv pon_mv pout_mv sum0_mv sum3_mv
 print psrr_db
+
+* Output level and supply for the datasheet's plot
+let bias_na = 1e9*op1.bias0
+let supply_v = vsupply
+print bias_na supply_v > psrr_figures.txt
+
+* Output ripple current over frequency, nA per volt of supply, for the
+* datasheet's plot
+ac dec 10 10 10meg
+let ripple_na = 1e9*abs(i(vout0))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_sweep ripple_na
 .endc
 .end

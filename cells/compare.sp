@@ -26,13 +26,18 @@ Xcopy_ra    copy_src  vss        vss  sky130_fd_pr__res_xhigh_po  w=0.69  l={149
 Xcopy_rb    copy_src  vss        vss  sky130_fd_pr__res_xhigh_po  w=0.69  l={149*rtemp}
 Xcopy_casc  cal       ncasc      copy_mid  vss  sky130_fd_pr__nfet_01v8  w=16  l=1  nf=2  ad=4.64  as=4.64  pd=33.16  ps=33.16
 
-* A two-hundredth of the copy needs W/L near 0.02. One W=1 device would need L
-* beyond the 20 um model range, and long W=0.42 devices shift in threshold and
-* fail the ss model check, so four W=1 L=14 devices are stacked.
-Xhalf_1     half_1    copy_gate  vss       vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
-Xhalf_2     half_2    copy_gate  half_1    vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
-Xhalf_3     half_3    copy_gate  half_2    vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
-Xhalf_4     half_mid  copy_gate  half_3    vss  sky130_fd_pr__nfet_01v8  w=1  l=14  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* The half step shares the copy's source, so it sees the copy's own gate drive
+* and degeneration and follows it over process and temperature. Seven W=7
+* L=15 fingers in series, in the copy fingers' model bin, carry about 1/195
+* of the copy, half a trim step. A series stack carries about a quarter more
+* than its W/L of 1/15 predicts.
+Xhalf_1     half_1    copy_gate  copy_src  vss  sky130_fd_pr__nfet_01v8  w=7  l=15  ad=2.03  as=2.03  pd=14.58  ps=14.58
+Xhalf_2     half_2    copy_gate  half_1    vss  sky130_fd_pr__nfet_01v8  w=7  l=15  ad=2.03  as=2.03  pd=14.58  ps=14.58
+Xhalf_3     half_3    copy_gate  half_2    vss  sky130_fd_pr__nfet_01v8  w=7  l=15  ad=2.03  as=2.03  pd=14.58  ps=14.58
+Xhalf_4     half_4    copy_gate  half_3    vss  sky130_fd_pr__nfet_01v8  w=7  l=15  ad=2.03  as=2.03  pd=14.58  ps=14.58
+Xhalf_5     half_5    copy_gate  half_4    vss  sky130_fd_pr__nfet_01v8  w=7  l=15  ad=2.03  as=2.03  pd=14.58  ps=14.58
+Xhalf_6     half_6    copy_gate  half_5    vss  sky130_fd_pr__nfet_01v8  w=7  l=15  ad=2.03  as=2.03  pd=14.58  ps=14.58
+Xhalf_7     half_mid  copy_gate  half_6    vss  sky130_fd_pr__nfet_01v8  w=7  l=15  ad=2.03  as=2.03  pd=14.58  ps=14.58
 Xhalf_casc  cal       ncasc      half_mid  vss  sky130_fd_pr__nfet_01v8  w=1  l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------

@@ -16,17 +16,17 @@
 * ----------------------------------------------------------------------------
 * Bias core
 * ----------------------------------------------------------------------------
-Xmaster   vdd vss pbias nbias pcasc master
-Xcascode  vdd vss pbias nbias pcasc ncasc cascode_bias
-Xmirror   vdd pbias pcasc base0 base1 base2 base3 dist_mirror
+Xmaster   vdd vss pbias nbias pcasc pon pout master
+Xcascode  vdd vss pbias nbias pcasc ncasc pon pout cascode_bias
+Xmirror   vdd pbias sum0 sum1 sum2 sum3 dist_mirror
 
 * ----------------------------------------------------------------------------
 * Trim arrays
 * ----------------------------------------------------------------------------
-Xtrim0    vdd vss pbias pcasc base0 dump iout0 cal sel0 code0  code1  code2  code3  code4  trim_array
-Xtrim1    vdd vss pbias pcasc base1 dump iout1 cal sel1 code5  code6  code7  code8  code9  trim_array
-Xtrim2    vdd vss pbias pcasc base2 dump iout2 cal sel2 code10 code11 code12 code13 code14 trim_array
-Xtrim3    vdd vss pbias pcasc base3 dump iout3 cal sel3 code15 code16 code17 code18 code19 trim_array
+Xtrim0    vdd vss pbias pon pout sum0 dump iout0 cal sel0 code0  code1  code2  code3  code4  trim_array
+Xtrim1    vdd vss pbias pon pout sum1 dump iout1 cal sel1 code5  code6  code7  code8  code9  trim_array
+Xtrim2    vdd vss pbias pon pout sum2 dump iout2 cal sel2 code10 code11 code12 code13 code14 trim_array
+Xtrim3    vdd vss pbias pon pout sum3 dump iout3 cal sel3 code15 code16 code17 code18 code19 trim_array
 
 * ----------------------------------------------------------------------------
 * Comparison
@@ -43,7 +43,13 @@ XMDUMP    dump dump vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-CWCAL     cal  vss 60f
-CWDUMP    dump vss 80f
+* pbias and the summing nodes run over vdd-tied well under vdd metal, so
+* their wires see vdd and hardly any ground.
+CWCAL     cal   vss 60f
+CWDUMP    dump  vss 80f
 CWPB      pbias vdd 300f
+CWS0      sum0  vdd 20f
+CWS1      sum1  vdd 20f
+CWS2      sum2  vdd 20f
+CWS3      sum3  vdd 20f
 .ends olobias_trim

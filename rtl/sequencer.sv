@@ -51,7 +51,6 @@ module sequencer (
   logic [1:0]      wait_count;
   logic [1:0]      branch;
   logic [4:0]      trial;
-  logic            settling;
   logic [3:0][4:0] trim;
   logic            sa_en;
 
@@ -72,7 +71,6 @@ module sequencer (
       wait_count <= '0;
       branch     <= '0;
       trial      <= '0;
-      settling   <= 1'b0;
       trim       <= {4{UNTRIMMED}};
       sel        <= '0;
       copy_en    <= 1'b1;
@@ -80,13 +78,16 @@ module sequencer (
       done       <= 1'b0;
     end else begin
       case (state)
+        // Branch 0 is put on the comparison node for the wait, because the
+        // copy alone would draw its whole current through the node reset
+        // from vref and leave the first decision a tenth of a volt low.
         WAITING: begin
           sa_en <= 1'b1;
+          sel   <= 4'b0001;
           if (wait_count == 2'(WAIT_CYCLES)) begin
             state    <= SEARCHING;
             branch   <= '0;
             trial    <= FIRST_TRIAL;
-            settling <= 1'b1;
             trim[0]  <= FIRST_TRIAL;
             sel      <= 4'b0001;
           end else begin
@@ -94,26 +95,23 @@ module sequencer (
           end
         end
 
+        // The summing node of each branch stays put when its select moves,
+        // so the next branch is decided from its first cycle.
         SEARCHING: begin
-          if (settling) begin
-            settling <= 1'b0;   // cal node still moving, cmp ignored
-          end else begin
-            trim[branch] <= resolved;
-            trial        <= trial >> 1;
-            if (trial[0]) begin
-              if (branch == LAST_BRANCH) begin
-                state      <= RELEASING;
-                wait_count <= '0;
-                sel        <= '0;
-                copy_en    <= 1'b0;
-                sa_en      <= 1'b0;
-              end else begin
-                branch            <= next_branch;
-                trial             <= FIRST_TRIAL;
-                settling          <= 1'b1;
-                trim[next_branch] <= FIRST_TRIAL;
-                sel               <= 4'b0001 << next_branch;
-              end
+          trim[branch] <= resolved;
+          trial        <= trial >> 1;
+          if (trial[0]) begin
+            if (branch == LAST_BRANCH) begin
+              state      <= RELEASING;
+              wait_count <= '0;
+              sel        <= '0;
+              copy_en    <= 1'b0;
+              sa_en      <= 1'b0;
+            end else begin
+              branch            <= next_branch;
+              trial             <= FIRST_TRIAL;
+              trim[next_branch] <= FIRST_TRIAL;
+              sel               <= 4'b0001 << next_branch;
             end
           end
         end
