@@ -7,6 +7,23 @@ olobias-trim held codes over supply and output voltage
 .include harness.sp
 
 * ----------------------------------------------------------------------------
+* Schedule
+* ----------------------------------------------------------------------------
+* Every run powers up and settles, brings the swept source to the start of
+* its range and ramps it across the range. Only the ramp is kept. 500 us for
+* the range keeps the displacement current of a few fF under 10 pA.
+.param settle = 1m
+.param move   = 100u
+.param span   = 500u
+.param ramp_from = {settle + 2*move}
+.param ramp_to   = {ramp_from + span}
+.csparam ramp_from = {ramp_from}
+.csparam ramp_to   = {ramp_to}
+
+* 1 ramps the supply, 0 the outputs
+.param supply_run = 0
+
+* ----------------------------------------------------------------------------
 * Circuit under test
 * ----------------------------------------------------------------------------
 xdut vdd 0 iout0 iout1 iout2 iout3 sel0 sel1 sel2 sel3
@@ -17,43 +34,58 @@ xdut vdd 0 iout0 iout1 iout2 iout3 sel0 sel1 sel2 sel3
 * The harness follows the IP, so the IP's mismatch draws come first.
 .include held.sp
 
-vvdd   vdd   0 {vdd}
-vout0  iout0 0 0.6
-vout1  iout1 0 0.6
-vout2  iout2 0 0.6
-vout3  iout3 0 0.6
+* ----------------------------------------------------------------------------
+* Sources
+* ----------------------------------------------------------------------------
+vvdd   vdd   0 pwl(0 0 10u {supply_run ? 1.62 : vdd} {ramp_from} {supply_run ? 1.62 : vdd}
++                {ramp_to} {supply_run ? 1.98 : vdd})
+vout0  iout0 0 pwl(0 0 10u 0.6 {settle} 0.6 {settle+move} {supply_run ? 0.6 : 0.2}
++                {ramp_from} {supply_run ? 0.6 : 0.2} {ramp_to} {supply_run ? 0.6 : 1.1})
+vout1  iout1 0 pwl(0 0 10u 0.6 {settle} 0.6 {settle+move} {supply_run ? 0.6 : 0.2}
++                {ramp_from} {supply_run ? 0.6 : 0.2} {ramp_to} {supply_run ? 0.6 : 1.1})
+vout2  iout2 0 pwl(0 0 10u 0.6 {settle} 0.6 {settle+move} {supply_run ? 0.6 : 0.2}
++                {ramp_from} {supply_run ? 0.6 : 0.2} {ramp_to} {supply_run ? 0.6 : 1.1})
+vout3  iout3 0 pwl(0 0 10u 0.6 {settle} 0.6 {settle+move} {supply_run ? 0.6 : 0.2}
++                {ramp_from} {supply_run ? 0.6 : 0.2} {ramp_to} {supply_run ? 0.6 : 1.1})
 ccmp   cmp   0 5f
 
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vout0) i(vout1) i(vout2) i(vout3)
+save v(vdd) v(iout0) v(iout1) v(iout2) v(iout3) i(vout0) i(vout1) i(vout2) i(vout3)
++ v(xdut.sum0) v(xdut.sum1) v(xdut.sum2) v(xdut.sum3) v(xdut.xmaster.xcore.rsrc)
 
-* Every sweep is its own analysis, written and cleared before the next. Each
-* point needs gmin stepping (the master has a second, zero-current solution),
-* so the steps are coarse.
+* Every run is its own analysis, written and cleared before the next. The
+* master's resistor drop goes with each table, so that the post script can
+* tell that the ramp ran on the operating point.
 foreach word 0 15 31
   alterparam word0 = $word
   alterparam word1 = $word
   alterparam word2 = $word
   alterparam word3 = $word
   reset
+  tran 1u $&ramp_to $&ramp_from 1u uic
+  linearize
+  wrdata compliance_$word v(iout0) v(iout1) v(iout2) v(iout3) i(vout0) i(vout1) i(vout2) i(vout3)
++ v(xdut.xmaster.xcore.rsrc)
+  destroy all
+end
 
-  dc vvdd 1.62 1.98 0.03
-  wrdata supply_$word i(vout0) i(vout1) i(vout2) i(vout3)
-  destroy all
-
-  dc vout0 0.2 1.1 0.05
-  wrdata compliance0_$word i(vout0)
-  destroy all
-  dc vout1 0.2 1.1 0.05
-  wrdata compliance1_$word i(vout1)
-  destroy all
-  dc vout2 0.2 1.1 0.05
-  wrdata compliance2_$word i(vout2)
-  destroy all
-  dc vout3 0.2 1.1 0.05
-  wrdata compliance3_$word i(vout3)
+* The trim drivers swing between vdd and pon, so a code level under vdd can
+* turn a driver half on. The harness runs at the top of the supply range
+* while the supply ramps.
+alterparam vdd = 1.98
+alterparam supply_run = 1
+foreach word 0 15 31
+  alterparam word0 = $word
+  alterparam word1 = $word
+  alterparam word2 = $word
+  alterparam word3 = $word
+  reset
+  tran 1u $&ramp_to $&ramp_from 1u uic
+  linearize
+  wrdata supply_$word v(vdd) i(vout0) i(vout1) i(vout2) i(vout3)
++ v(xdut.sum0) v(xdut.sum1) v(xdut.sum2) v(xdut.sum3) v(xdut.xmaster.xcore.rsrc)
   destroy all
 end
 .endc

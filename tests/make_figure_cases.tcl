@@ -131,13 +131,16 @@ write_raw startup_high_last      [replaced $settled post3 3.01e-7]
 write_raw startup_no_master_end  [without $settled master_end]
 
 # ----------------------------------------------------------------------------
-# Held-code sweeps
+# Held-code ramps
 # ----------------------------------------------------------------------------
 # Every output is straight lines through its own level at the operating
-# point, with the change over the sweep given in percent of that level.
+# point, with the change over the ramp given in percent of that level. Each
+# table carries the time and 45 mV across the master's resistor, as the
+# linearized transient writes them.
 set words   {0 15 31}
 set levels  {0 1.5e-7 15 2.0e-7 31 2.5e-7}
 set offsets {1.0 1.01 0.99 1.005}
+set drop    0.045
 
 # supply lines rise at a positive change and fall at a negative one
 set supply_change {
@@ -155,53 +158,78 @@ proc level {word branch} {
     expr {[dict get $::levels $word] * [lindex $::offsets $branch]}
 }
 
-# 1.62 V to 1.98 V in 30 mV steps, operating point at step 6
-proc supply_rows {word changes} {
+# 1.62 V to 1.98 V in 15 mV steps, 5 us apart, the operating point at step
+# 12
+proc supply_rows {word changes {last 24}} {
     set rows {}
-    for {set step 0} {$step <= 12} {incr step} {
-        set row [list [expr {1.62 + 0.03 * $step}]]
+    for {set step 0} {$step <= $last} {incr step} {
+        set row [list [expr {1.2e-3 + 5e-6 * $step}] [expr {1.62 + 0.015 * $step}]]
         foreach branch {0 1 2 3} change $changes {
             set slope [expr {$change / 100.0 / 2.0}]
-            lappend row [expr {[level $word $branch] * (1.0 + $slope * ($step - 6) / 6.0)}]
+            lappend row [expr {[level $word $branch] * (1.0 + $slope * ($step - 12) / 12.0)}]
         }
+        foreach branch {0 1 2 3} {
+            lappend row [expr {[lindex $row 1] - [sum_drop $word $branch $step]}]
+        }
+        lappend row $::drop
         lappend rows $row
     }
     return $rows
 }
 
-# 0.2 V to 1.1 V in 50 mV steps, 0.6 V at step 8. A tenth of the change is
-# a rise below 0.6 V and the rest a fall above it, so the level at 0.6 V
-# differs from both ends and from its neighbours.
-proc compliance_rows {word branch change {last 18}} {
-    set fraction [expr {$change / 100.0}]
+# Each summing node sits 0.35 V and a few mV under vdd, less where the case
+# puts its one low point at 0.30 V.
+set low_point {}
+proc sum_drop {word branch step} {
+    if {$::low_point eq [list $word $branch $step]} {
+        return 0.30
+    }
+    expr {0.35 + 0.002 * $branch + 0.001 * $step}
+}
+
+# 0.2 V to 1.1 V in 50 mV steps, 0.6 V at step 8, every output at the same
+# voltage. A tenth of the change is a rise below 0.6 V and the rest a fall
+# above it, so the level at 0.6 V differs from both ends and from its
+# neighbours.
+proc compliance_rows {word changes {last 18}} {
     set rows {}
     for {set step 0} {$step <= $last} {incr step} {
-        if {$step <= 8} {
-            set scale [expr {1.0 + 0.1 * $fraction * (8 - $step) / 8.0}]
-        } else {
-            set scale [expr {1.0 - 0.9 * $fraction * ($step - 8) / 10.0}]
+        set volts [expr {0.2 + 0.05 * $step}]
+        set row [list [expr {1.2e-3 + 5e-6 * $step}] $volts $volts $volts $volts]
+        foreach branch {0 1 2 3} change $changes {
+            set fraction [expr {$change / 100.0}]
+            if {$step <= 8} {
+                set scale [expr {1.0 + 0.1 * $fraction * (8 - $step) / 8.0}]
+            } else {
+                set scale [expr {1.0 - 0.9 * $fraction * ($step - 8) / 10.0}]
+            }
+            lappend row [expr {[level $word $branch] * $scale}]
         }
-        lappend rows [list [expr {0.2 + 0.05 * $step}] [expr {[level $word $branch] * $scale}]]
+        lappend row $::drop
+        lappend rows $row
     }
     return $rows
 }
 
+set supply_names {time v(vdd) i(vout0) i(vout1) i(vout2) i(vout3)
+    v(xdut.sum0) v(xdut.sum1) v(xdut.sum2) v(xdut.sum3) v(xdut.xmaster.xcore.rsrc)}
+set compliance_names {time v(iout0) v(iout1) v(iout2) v(iout3)
+    i(vout0) i(vout1) i(vout2) i(vout3) v(xdut.xmaster.xcore.rsrc)}
+
 proc write_hold {name supply compliance} {
     set path [folder $name]
     foreach word $::words {
-        write_text [file join $path supply_$word] [table_text \
-            {v-sweep i(vout0) i(vout1) i(vout2) i(vout3)} \
-            [supply_rows $word [dict get $supply $word]]]
-        foreach branch {0 1 2 3} change [dict get $compliance $word] {
-            write_text [file join $path compliance${branch}_$word] [table_text \
-                [list v-sweep i(vout$branch)] \
-                [compliance_rows $word $branch $change]]
-        }
+        write_text [file join $path supply_$word] \
+            [table_text $::supply_names [supply_rows $word [dict get $supply $word]]]
+        write_text [file join $path compliance_$word] \
+            [table_text $::compliance_names [compliance_rows $word [dict get $compliance $word]]]
     }
     return $path
 }
 
-# worst 1 % and 0.5 % on the first output of code 0, then on the last of code 31
+# worst 1 % and 0.5 % on the first output of code 0, then on the last of code
+# 31, and the lowest summing node at the first or the last point
+set low_point {0 0 0}
 write_hold hold_worst_first $supply_change $compliance_change
 
 set supply_last     $supply_change
@@ -210,24 +238,40 @@ dict set supply_last     0  {0.9  0.6  0.3   0.45}
 dict set supply_last     31 {0.4  0.7  -0.25 1.0}
 dict set compliance_last 0  {0.45 0.3  0.2  0.15}
 dict set compliance_last 31 {0.3  0.2  0.15 0.5}
+set low_point {31 3 24}
 write_hold hold_worst_last $supply_last $compliance_last
+set low_point {0 0 0}
 
-# analysis stopped at 0.8 V, as ngspice leaves a failed sweep
+# transient stopped at 0.8 V, as ngspice leaves a failed analysis
 set path [write_hold hold_short_sweep $supply_change $compliance_change]
-write_text [file join $path compliance2_15] [table_text {v-sweep i(vout2)} \
-    [compliance_rows 15 2 [lindex [dict get $compliance_change 15] 2] 12]]
+write_text [file join $path compliance_15] [table_text $compliance_names \
+    [compliance_rows 15 [dict get $compliance_change 15] 12]]
 
-# supply sweep stopped at 1.8 V
+# supply ramp stopped at 1.8 V
 set path [write_hold hold_short_supply $supply_change $compliance_change]
-write_text [file join $path supply_31] [table_text \
-    {v-sweep i(vout0) i(vout1) i(vout2) i(vout3)} \
-    [lrange [supply_rows 31 [dict get $supply_change 31]] 0 6]]
+write_text [file join $path supply_31] [table_text $supply_names \
+    [supply_rows 31 [dict get $supply_change 31] 12]]
 
 set path [write_hold hold_missing_file $supply_change $compliance_change]
-file delete [file join $path compliance1_31]
+file delete [file join $path compliance_31]
 
 set path [write_hold hold_nan $supply_change $compliance_change]
 set rows [supply_rows 15 [dict get $supply_change 15]]
-lset rows 4 2 nan
-write_text [file join $path supply_15] [table_text \
-    {v-sweep i(vout0) i(vout1) i(vout2) i(vout3)} $rows]
+lset rows 4 3 nan
+write_text [file join $path supply_15] [table_text $supply_names $rows]
+
+# a supply table without one summing node's column
+set path [write_hold hold_no_sum $supply_change $compliance_change]
+set names [lreplace $supply_names 8 8]
+set rows {}
+foreach row [supply_rows 15 [dict get $supply_change 15]] {
+    lappend rows [lreplace $row 8 8]
+}
+write_text [file join $path supply_15] [table_text $names $rows]
+
+# The supply ramp at code 0 drops into a low state near its top, where the
+# resistor carries 5 mV.
+set path [write_hold hold_low_state $supply_change $compliance_change]
+set rows [supply_rows 0 [dict get $supply_change 0]]
+lset rows 22 end 0.005
+write_text [file join $path supply_0] [table_text $supply_names $rows]

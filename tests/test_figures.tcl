@@ -16,9 +16,9 @@ proc case {name} {
 }
 
 # Runs scripts/NAME.tcl in a child tclsh, as sign-off does, and returns the
-# exit status, stdout and stderr. An empty folder or supply voltage leaves
-# its variable unset.
-proc post {name folder {vdd ""}} {
+# exit status, stdout and stderr. An empty folder, supply voltage or
+# temperature leaves its variable unset.
+proc post {name folder {vdd ""} {celsius ""}} {
     global env
     set tclsh [auto_execok tclsh]
     if {$tclsh eq ""} {
@@ -37,6 +37,9 @@ proc post {name folder {vdd ""}} {
     }
     if {$vdd ne ""} {
         set env(SIGNOFF_VDD) $vdd
+    }
+    if {$celsius ne ""} {
+        set env(SIGNOFF_TEMP) $celsius
     }
     close [file tempfile stderr_file]
     try {
@@ -302,40 +305,61 @@ proc test_startup_no_file {} {
 # Hold figures
 # ----------------------------------------------------------------------------
 # The worst output rises from 0.995 to 1.005 times its 1.8 V level over the
-# supply sweep, and the worst compliance plot falls from 1.0005 to 0.9955
-# times its 0.6 V level. Every other output changes less.
+# supply ramp, and the worst compliance ramp falls from 1.0005 to 0.9955
+# times its 0.6 V level. Every other output changes less. One summing node
+# comes to 0.30 V under vdd at one point, the others stay 0.35 V or more under
+# it, and the largest drop is 0.386 V.
+proc hold {folder {vdd 1.8} {celsius 27}} {
+    post hold_figures [case $folder] $vdd $celsius
+}
+
 proc test_hold_worst_first {} {
-    expect_figures [post hold_figures [case hold_worst_first] 1.8] {
-        supply_pct      1.0
-        compliance_pct  0.5
+    expect_figures [hold hold_worst_first] {
+        supply_pct       1.0
+        compliance_pct   0.5
+        sum_drop_min_mv  300
     }
 }
 
 proc test_hold_worst_last {} {
-    expect_figures [post hold_figures [case hold_worst_last] 1.8] {
-        supply_pct      1.0
-        compliance_pct  0.5
+    expect_figures [hold hold_worst_last] {
+        supply_pct       1.0
+        compliance_pct   0.5
+        sum_drop_min_mv  300
     }
 }
 
 proc test_hold_short_sweep {} {
-    expect_row_failed [post hold_figures [case hold_short_sweep] 1.8] compliance_pct supply_pct 1.0 "hold_figures.tcl: compliance: check_sweep: ends at 0.8, expected 1.1*"
+    expect_row_failed [hold hold_short_sweep] compliance_pct supply_pct 1.0 "hold_figures.tcl: compliance: check_sweep: ends at 0.8, expected 1.1*"
 }
 
 proc test_hold_short_supply {} {
-    expect_row_failed [post hold_figures [case hold_short_supply] 1.8] supply_pct compliance_pct 0.5 "hold_figures.tcl: supply: check_sweep: ends at 1.8, expected 1.98*"
+    expect_row_failed [hold hold_short_supply] supply_pct compliance_pct 0.5 "hold_figures.tcl: supply: check_sweep: ends at 1.8, expected 1.98*"
 }
 
 proc test_hold_missing_file {} {
-    expect_row_failed [post hold_figures [case hold_missing_file] 1.8] compliance_pct supply_pct 1.0 "hold_figures.tcl: compliance: *compliance1_31: no such file"
+    expect_row_failed [hold hold_missing_file] compliance_pct supply_pct 1.0 "hold_figures.tcl: compliance: *compliance_31: no such file"
 }
 
 proc test_hold_nan {} {
-    expect_row_failed [post hold_figures [case hold_nan] 1.8] supply_pct compliance_pct 0.5 "hold_figures.tcl: supply: *supply_15:6, column i(vout1)*\"nan\" is not a number"
+    expect_row_failed [hold hold_nan] supply_pct compliance_pct 0.5 "hold_figures.tcl: supply: *supply_15:6, column i(vout1)*\"nan\" is not a number"
+}
+
+# Half of UT ln 4 is 17.9 mV at 27 C, so 5 mV is a low state.
+proc test_hold_low_state {} {
+    expect_row_failed [hold hold_low_state] supply_pct compliance_pct 0.5 "hold_figures.tcl: supply: *supply_0: resistor drop falls to 0.005 V, under 0.0179* left the operating point"
+}
+
+proc test_hold_no_sum {} {
+    expect_row_failed [hold hold_no_sum] sum_drop_min_mv supply_pct 1.0 "hold_figures.tcl: headroom: need: no \"v(xdut.sum2)\" among*"
 }
 
 proc test_hold_no_supply {} {
-    expect_rejected [post hold_figures [case hold_worst_first]] "*SIGNOFF_VDD*"
+    expect_rejected [post hold_figures [case hold_worst_first] "" 27] "*SIGNOFF_VDD*"
+}
+
+proc test_hold_no_temperature {} {
+    expect_rejected [post hold_figures [case hold_worst_first] 1.8] "*SIGNOFF_TEMP*"
 }
 
 # ----------------------------------------------------------------------------
