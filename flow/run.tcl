@@ -5,7 +5,13 @@ source [file join [file dirname [file normalize [info script]]] reports.tcl]
 
 cd [file normalize [file join [file dirname [info script]] ..]]
 
-set build   build/flow
+# A sign-off run keeps the flow in its own folder, and a run from make in
+# build/flow.
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set build [file join [file normalize $env(SIGNOFF_DIR)] flow]
+} else {
+    set build build/flow
+}
 set results $build/results/sky130hd/sequencer/base
 set logs    $build/logs/sky130hd/sequencer/base
 set timing  $build/timing

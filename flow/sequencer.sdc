@@ -32,7 +32,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {clk rst_n}]
 # devices, so a nand2_1 stands in for it.
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_1 -pin Y [get_ports cmp]
 
-# buf_2 input in the analog top and its wire
+# a small inverter input in the analog top and its wire
 set_load 0.005 [get_ports {code[*] sel[*] copy_en sa_clk done}]
 
 # ----------------------------------------------------------------------------

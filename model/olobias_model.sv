@@ -16,26 +16,26 @@ module olobias_model (
   // Block figures
   // --------------------------------------------------------------------------
   // The benches set these from held-code operating points of the transistors
-  // (amps, volts, farads). The defaults are the typical figures.
+  // and from a short run of the comparison node in the top (amps, volts,
+  // farads, coulombs, ohms). The defaults are the typical figures.
   real base_amps [4];
   real step_amps [4][5];
-  real copy_amps        = 188.0e-9;
-  real half_step_amps   = 0.95e-9;
-  real leak_amps        = 0.0;
-  real vref_volts       = 0.6;
-  real clamp_low_volts  = 0.22;
-  real clamp_high_volts = 1.1;
-
-  // Not fitted: the MIM capacitor, the wire estimate and the junctions on
-  // the node. The decision depends on it only through latch_offset_volts.
-  real node_farads        = 130e-15;
-  real latch_offset_volts = 0.0;
+  real copy_amps             = 188.0e-9;
+  real half_step_amps        = 0.99e-9;
+  real leak_amps             = 0.0;
+  real vref_volts            = 0.598;
+  real clamp_low_volts       = 0.22;
+  real clamp_high_volts      = 1.1;
+  real node_farads           = 163e-15;
+  real latch_offset_volts    = -2.4e-3;
+  real reset_charge_coulombs = 0.17e-15;
+  real ladder_ohms           = 561e3;
 
   initial begin
     for (int branch = 0; branch < 4; branch++) begin
-      base_amps[branch] = 161.6e-9;
+      base_amps[branch] = 159.0e-9;
       for (int k = 0; k < 5; k++) begin
-        step_amps[branch][k] = 1.89e-9 * (1 << k);
+        step_amps[branch][k] = 1.93e-9 * (1 << k);
       end
     end
   end
@@ -44,9 +44,8 @@ module olobias_model (
   // Figures file
   // --------------------------------------------------------------------------
   // One figure a line, name then value: base0 .. base3, step0_0 .. step3_4
-  // (branch, bit), copy, half_step, leak and vref are required once each;
-  // node_farads
-  // and latch_offset may follow.
+  // (branch, bit), copy, half_step, leak, vref, node_farads, latch_offset,
+  // reset_charge and ladder_ohms, each exactly once.
   task automatic load_figures(input string path);
     int    file;
     int    count;
@@ -57,7 +56,7 @@ module olobias_model (
     string name;
     real   value;
 
-    bit [27:0] seen;
+    bit [31:0] seen;
 
     seen = '0;
     file = $fopen(path, "r");
@@ -98,8 +97,16 @@ module olobias_model (
         index = 27;
       end else if (name == "node_farads") begin
         node_farads = value;
+        index = 28;
       end else if (name == "latch_offset") begin
         latch_offset_volts = value;
+        index = 29;
+      end else if (name == "reset_charge") begin
+        reset_charge_coulombs = value;
+        index = 30;
+      end else if (name == "ladder_ohms") begin
+        ladder_ohms = value;
+        index = 31;
       end else begin
         $fatal(1, "olobias_model: unknown figure %s in %s", name, path);
       end
@@ -144,8 +151,7 @@ module olobias_model (
   // The selected branch charges the node against the copy, the half-step sink
   // and the leakage, which draw only while the copy is enabled:
   //   C dv/dt = I_branch - (I_copy + I_half + I_leak)
-  // The node is held at vref while the latch shows a result (sa_clk high) or
-  // the copy is off, and the clamps bound it.
+  // The clamps bound the node.
   function automatic real node_current_amps();
     real amps;
     amps = 0.0;
@@ -160,9 +166,10 @@ module olobias_model (
     return amps;
   endfunction
 
-  real     node_volts   = 0.6;
-  real     node_amps    = 0.0;
-  realtime last_update  = 0;
+  real     node_volts  = 0.6;
+  real     node_amps   = 0.0;
+  bit      resetting   = 1'b1;
+  realtime last_update = 0;
 
   function automatic real clamped(input real volts);
     if (volts < clamp_low_volts)  return clamp_low_volts;
@@ -170,9 +177,25 @@ module olobias_model (
     return volts;
   endfunction
 
-  // Integrates the node up to now with the current of the previous inputs.
+  // While the reset switch is closed (sa_clk high or the copy off) the node
+  // sits on vref, and its net current flows into the ladder. With no branch
+  // selected the copy pulls vref down, and the node leaves its reset from
+  // there while vref recovers in tens of ns.
+  function automatic real reset_volts();
+    return clamped(vref_volts + node_amps * ladder_ohms);
+  endfunction
+
+  // Brings the node up to now with the current of the previous inputs. A
+  // second event in the same time step changes nothing, so the order of
+  // simultaneous edges does not matter.
   task automatic advance();
-    node_volts  = clamped(node_volts + node_amps * ($realtime - last_update) * 1e-9 / node_farads);
+    if ($realtime > last_update) begin
+      if (resetting) begin
+        node_volts = reset_volts();
+      end else begin
+        node_volts = clamped(node_volts + node_amps * ($realtime - last_update) * 1e-9 / node_farads);
+      end
+    end
     last_update = $realtime;
   endtask
 
@@ -180,9 +203,11 @@ module olobias_model (
   // Latch
   // --------------------------------------------------------------------------
   // The latch resolves on the rising edge of sa_clk, before the node is reset.
-  // cmp is set when the node ends its window above vref, so the branch is
-  // above the copy by more than the half step.
+  // cmp is set when the node ends its window above vref by more than the
+  // latch offset, so the branch is above the copy by more than the half step.
+  // The reset switch leaves its channel charge on the node as it opens.
   logic strobe_last = 1'b0;
+  bit   opening;
 
   initial cmp = 1'b0;
 
@@ -192,12 +217,12 @@ module olobias_model (
       cmp <= (node_volts - vref_volts > latch_offset_volts);
     end
     strobe_last = sa_clk;
-    if (sa_clk || !copy_en) begin
-      node_volts = vref_volts;
-      node_amps  = 0.0;
-    end else begin
-      node_amps = node_current_amps();
+    opening     = resetting && !(sa_clk || !copy_en);
+    resetting   = sa_clk || !copy_en;
+    if (opening) begin
+      node_volts = clamped(node_volts + reset_charge_coulombs / node_farads);
     end
+    node_amps = node_current_amps();
   end
 
 endmodule

@@ -5,18 +5,21 @@
 `timescale 1ns / 1ps
 
 // Edges are numbered as in sequencer_tb.sv: edge 0 is the first rising clk
-// edge at which rst_n is high, branch k starts at edge 4 + 6k, edge 28 is the
-// last decision and done rises at edge 30.
+// edge at which rst_n is high, branch 0 sits on the node at its untrimmed code
+// from edge 2, branch k starts at edge 4 + 5k, edge 24 is the last decision
+// and done rises at edge 26.
 
 module logic_tb;
 
   localparam realtime    HALF_PERIOD = 15259ns;   // 32.768 kHz
   localparam realtime    PERIOD      = 2 * HALF_PERIOD;
   localparam realtime    SETTLE      = 1ns;
-  localparam int         END_EDGE    = 28;
-  localparam int         DONE_EDGE   = 30;
+  localparam int         WAIT_START  = 2;
+  localparam int         FIRST_START = 4;
+  localparam int         END_EDGE    = 24;
+  localparam int         DONE_EDGE   = 26;
   localparam int         DONE_CYCLES = 32;
-  localparam int         STROBES     = 26;        // edges 2 to 27 enable sa_clk
+  localparam int         STROBES     = 22;        // edges 2 to 23 enable sa_clk
   localparam int         HOLD_EDGES  = 4;
   localparam int         RESET_EDGES = 3;
   localparam logic [4:0] UNTRIMMED   = 5'b01111;
@@ -99,12 +102,14 @@ module logic_tb;
       for (int k = 0; k < 5; k++)
         ip.model.step_amps[branch][k] = step_amps[branch][k];
     end
-    ip.model.copy_amps          = copy_amps;
-    ip.model.half_step_amps     = half_step_amps;
-    ip.model.leak_amps          = leak_amps;
-    ip.model.vref_volts         = 0.6;
-    ip.model.node_farads        = 130e-15;
-    ip.model.latch_offset_volts = 0.0;
+    ip.model.copy_amps             = copy_amps;
+    ip.model.half_step_amps        = half_step_amps;
+    ip.model.leak_amps             = leak_amps;
+    ip.model.vref_volts            = 0.6;
+    ip.model.node_farads           = 130e-15;
+    ip.model.latch_offset_volts    = 0.0;
+    ip.model.reset_charge_coulombs = 0.0;
+    ip.model.ladder_ohms           = 0.0;
   endtask
 
   // --------------------------------------------------------------------------
@@ -324,6 +329,12 @@ module logic_tb;
       @(posedge clk);
       #(SETTLE);
 
+      // branch 0 on the node through the wait
+      if (n >= WAIT_START && n < FIRST_START)
+        check(sel === 4'b0001 && branch_code(code, 0) === UNTRIMMED,
+              $sformatf("%s: sel %b and branch 0 code %0d at wait edge %0d, expected 0001 and %0d",
+                        name, sel, branch_code(code, 0), n, UNTRIMMED));
+
       // end of the comparison
       if (n == END_EDGE - 1)
         check(sel === 4'b1000 && copy_en === 1'b1,
@@ -421,11 +432,11 @@ module logic_tb;
     calibrate("extremes", "extremes");
     calibrate("boundary", "boundary");
 
-    abort("abort in branch 1", "typical", 15, 1'b0);
+    abort("abort in branch 1", "typical", 11, 1'b0);
     calibrate("after abort in branch 1", "spread");
-    abort("abort in a strobe", "spread", 25, 1'b1);
+    abort("abort in a strobe", "spread", 21, 1'b1);
     calibrate("after abort in a strobe", "boundary");
-    abort("abort before done", "boundary", 29, 1'b0);
+    abort("abort before done", "boundary", 25, 1'b0);
     calibrate("after abort before done", "extremes");
 
     $display("failures = %0d", failures);

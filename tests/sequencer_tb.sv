@@ -6,18 +6,20 @@
 
 // Edge numbering: edge 0 is the first rising clk edge at which rst_n is high,
 // so the first synchroniser flop captures the release there and the second
-// one at edge 1. Edges 2 and 3 are the wait cycles and branch k starts at edge
-// 4 + 6k. Edge 28 resolves branch 3's last bit and ends the comparison, and
-// done must rise two cycles later, at edge 30.
+// one at edge 1. Edges 2 and 3 are the wait cycles, in which branch 0 already
+// sits on the comparison node at its untrimmed code, and branch k starts at
+// edge 4 + 5k. Edge 24 resolves branch 3's last bit and ends the comparison,
+// and done must rise two cycles later, at edge 26.
 
 module sequencer_tb;
 
   localparam realtime    HALF_PERIOD = 15259ns;   // 32.768 kHz
-  localparam int         END_EDGE    = 28;
-  localparam int         DONE_EDGE   = 30;
+  localparam int         END_EDGE    = 24;
+  localparam int         DONE_EDGE   = 26;
+  localparam int         WAIT_START  = 2;
   localparam int         FIRST_START = 4;
-  localparam int         BRANCH_LEN  = 6;
-  localparam int         STROBES     = 26;        // edges 2 to 27 enable sa_clk
+  localparam int         BRANCH_LEN  = 5;
+  localparam int         STROBES     = 22;        // edges 2 to 23 enable sa_clk
   localparam int         HOLD_EDGES  = 10;
   localparam logic [4:0] UNTRIMMED   = 5'b01111;
 
@@ -74,11 +76,9 @@ module sequencer_tb;
   // --------------------------------------------------------------------------
   // Targets are the copy current in trim steps. The branch current exceeds
   // the copy plus half a step when code > target + 0.5, so the search must
-  // end at the target rounded half up and clipped to 0..31. The first strobe
-  // after a change of sel returns the wrong answer, as an unsettled cal node
-  // would, and the settling cycle has to hide it.
-  real        target [4];
-  logic [3:0] strobe_sel = '0;
+  // end at the target rounded half up and clipped to 0..31. The strobe right
+  // after a change of sel decides the new branch's first bit.
+  real target [4];
 
   function automatic int expected_code(input real copy);
     int rounded;
@@ -97,10 +97,7 @@ module sequencer_tb;
       if (sel == (4'b0001 << k))
         decision = real'(branch_code(k)) > target[k] + 0.5;
     end
-    if (sel != strobe_sel)
-      decision = ~decision;
-    cmp        <= decision;
-    strobe_sel <= sel;
+    cmp <= decision;
   end
 
   // --------------------------------------------------------------------------
@@ -209,6 +206,8 @@ module sequencer_tb;
       // sel schedule
       if (n >= FIRST_START && n < END_EDGE)
         expected_sel = 4'b0001 << ((n - FIRST_START) / BRANCH_LEN);
+      else if (n >= WAIT_START && n < FIRST_START)
+        expected_sel = 4'b0001;
       else
         expected_sel = '0;
       if (sel !== expected_sel) begin
@@ -253,7 +252,7 @@ module sequencer_tb;
       return;
     end
 
-    check(sel_errors == 0,  {name, ": sel one-hot on schedule, 6 cycles a branch"});
+    check(sel_errors == 0,  {name, ": sel one-hot on schedule, 5 cycles a branch"});
     check(done_edge == DONE_EDGE && done_errors == 0,
           $sformatf("%s: done rises at edge %0d (seen at %0d)", name, DONE_EDGE, done_edge));
     check(copy_errors == 0, {name, ": copy_en high until the last decision, low after"});

@@ -51,8 +51,18 @@ proc test_fit_sum_matches_code_31 {} {
     }
 }
 
+# The fit with node figures beside it, as the bench writes them
+proc full_figures {} {
+    set figures [fit_figures [held model_held_good.txt]]
+    dict set figures node_farads 160e-15
+    dict set figures latch_offset -2e-3
+    dict set figures reset_charge 3e-16
+    dict set figures ladder_ohms 5e5
+    return $figures
+}
+
 proc test_branch_means {} {
-    set means [branch_means [fit_figures [held model_held_good.txt]]]
+    set means [branch_means [full_figures]]
     expect_close [dict get $means base0] 160.5e-9
     expect_close [dict get $means base3] 160.5e-9
     expect_close [dict get $means step1_2] [expr {1.9e-9 * 1.015 * 4}]
@@ -70,9 +80,161 @@ proc test_figures_file_round_trip {} {
     expect_close [dict get $back step0_4] [dict get $figures step0_4]
 }
 
+proc test_branch_means_node {} {
+    set means [branch_means [full_figures]]
+    expect_close [dict get $means node_farads] 160e-15
+    expect_close [dict get $means latch_offset] -2e-3
+    expect_close [dict get $means reset_charge] 3e-16
+    expect_close [dict get $means ladder_ohms] 5e5
+}
+
+proc test_exact_codes {} {
+    expect_equal [exact_codes {15 16 14.0 15} {15.0 15 14 15}] 3
+    expect_equal [exact_codes {0 31} {1 30}] 0
+    expect_error {exact_codes {15 16} {15}} "*2 codes but 1 references*"
+    expect_error {exact_codes {15 32} {15 15}} "*32.0 is not a 5-bit code*"
+}
+
+# model_held_warm.txt: every current 10% higher, the bases 2% higher again
+proc test_held_ratio_offset {} {
+    set good [held model_held_good.txt]
+    set warm [held model_held_warm.txt]
+    expect_close [held_ratio_offset $warm $good] 0.02
+    expect_close [held_ratio_offset $good $warm] [expr {1.0 / 1.02 - 1.0}]
+    expect_close [held_ratio_offset $good $good] 0.0 0.0
+    expect_error {held_ratio_offset [dict remove $warm out3_code31] $good} "*no \"out3_code31\"*"
+}
+
 proc test_fit_rejects {} {
     expect_error {fit_figures [held model_held_missing.txt]} "*no \"out3_code16\"*"
     expect_error {held model_held_garbled.txt} "*not a number*"
+}
+
+# ----------------------------------------------------------------------------
+# Comparison node
+# ----------------------------------------------------------------------------
+# model_node_good.txt: cmp low up to -10 mV and high from +5 mV, a node of
+# 160 fF, a ladder of 500 kOhm against a sink of 189 nA, a reset step of
+# +2 mV, cycle 0 4 mV above its prediction and cycle 3 20 mV below cycle 1.
+set node_early  0.5e-6
+set node_late   15.1588e-6
+set node_window 15.2588e-6
+
+proc node_case {name injection} {
+    node_figures [held $name] 189e-9 $injection $::node_early $::node_late $::node_window
+}
+
+proc test_trip_known {} {
+    lassign [trip_readings [held model_node_good.txt] 8] differences levels
+    expect_close [latch_trip $differences $levels 1.8] -2.5e-3
+}
+
+# Either order of the strobes, and a trip point above zero
+proc test_trip_orders {} {
+    expect_close [latch_trip {-0.01 0.005 -0.02 0.03} {0 1.8 0 1.8} 1.8] -2.5e-3
+    expect_close [latch_trip {0.03 -0.02 0.005 -0.01} {1.8 0 1.8 0} 1.8] -2.5e-3
+    expect_close [latch_trip {0.012 0.004 0.02} {1.8 0.1 1.8} 1.8] 8e-3
+}
+
+proc test_trip_rejects {} {
+    expect_error {latch_trip {-0.01 0.01} {0 0} 1.8}                "*never rose*"
+    expect_error {latch_trip {-0.01 0.01} {1.8 1.8} 1.8}            "*never fell*"
+    expect_error {latch_trip {-0.01 0.01 0.02} {0 1.8 0.05} 1.8}    "*low at 0.02 V and high at 0.01 V*"
+    expect_error {latch_trip {-0.01 0.01} {0 0.9} 1.8}              "*undecided*"
+    expect_error {latch_trip {-0.01 0.01} {0} 1.8}                  "*2 differences but 1 levels*"
+    expect_error {latch_trip {-0.01 x} {0 1.8} 1.8}                 "*\"x\" is not a number*"
+    expect_error {trip_readings [held model_node_good.txt] 9}       "*no \"trip_difference8\"*"
+}
+
+proc test_node_known {} {
+    set node [node_case model_node_good.txt 1.5e-9]
+    expect_close [dict get $node node_farads]  160e-15
+    expect_close [dict get $node ladder_ohms]  500e3
+    expect_close [dict get $node reset_step]   2e-3
+    expect_close [dict get $node reset_charge] 3.2e-16
+    expect_close [dict get $node first_error]  4e-3
+    expect_close [dict get $node code_kick]    -0.02
+}
+
+# A negative step, a current taken away and a branch above the threshold
+proc test_node_negative {} {
+    set node [node_case model_node_negative.txt -1.5e-9]
+    expect_close [dict get $node node_farads]  160e-15
+    expect_close [dict get $node reset_step]   -3e-3
+    expect_close [dict get $node reset_charge] -4.8e-16
+    expect_close [dict get $node first_error]  -4e-3
+    expect_close [dict get $node code_kick]    0.015
+}
+
+proc test_node_rejects {} {
+    expect_error {node_case model_node_good.txt -1.5e-9}   "*moved the slope*"
+    expect_error {node_case model_node_good.txt 0}         "*no current added*"
+    expect_error {node_case model_node_clamped.txt 1.5e-9} "*near the node's clamps*"
+    expect_error {node_case model_node_missing.txt 1.5e-9} "*no \"node2_late\"*"
+    expect_error {held model_node_garbled.txt}             "*\"-9.3e-02V\" is not a number*"
+    expect_error {node_figures [held model_node_good.txt] 189e-9 1.5e-9 $::node_late $::node_early $::node_window} \
+        "*must lie inside the window*"
+    set swapped [dict merge [held model_node_good.txt] {reset_vref 0.598 free_vref 0.5035}]
+    expect_error {node_figures $swapped 189e-9 1.5e-9 $::node_early $::node_late $::node_window} \
+        "*did not pull it down*"
+}
+
+# ----------------------------------------------------------------------------
+# Device sizes
+# ----------------------------------------------------------------------------
+proc test_cell_sizes_known {} {
+    set sizes [cell_sizes [file join $::cases model_cells]]
+    expect_close [dict get $sizes base]            6.0
+    expect_close [dict get $sizes unit]            8.0
+    expect_close [dict get $sizes master_pmos]     864.0
+    expect_close [dict get $sizes master_nmos]     512.0
+    expect_close [dict get $sizes copy]            1024.0
+    expect_close [dict get $sizes half]            735.0
+    expect_close [dict get $sizes master_resistor] 50.0
+    expect_close [dict get $sizes copy_resistor]   100.0
+}
+
+proc test_instance_area_rejects {} {
+    set cells [file join $::cases model_cells]
+    expect_error {instance_area [file join $cells master.sp] XMN9}            "*no instance matches XMN9"
+    expect_error {instance_area [file join $::cases model_cells_no_length.sp] XMS0} "*XMS0 has no l=*"
+    expect_error {instance_area [file join $::cases model_cells_bad_width.sp] XMS0} "*\"4u\" is not a number*"
+    expect_error {instance_area [file join $cells missing.sp] XMS0}          "*no such file*"
+}
+
+# ----------------------------------------------------------------------------
+# Mismatch study
+# ----------------------------------------------------------------------------
+proc draws {name} {
+    measure::read_table [file join $::cases $name]
+}
+
+proc test_study_known {} {
+    set study [study_figures [draws model_draws_good.txt] 10 0.55]
+    expect_close [dict get $study pretrim_pct]        10.0
+    expect_close [dict get $study pretrim_median_pct] 5.0
+    expect_close [dict get $study spread_pct]         1.0
+    expect_close [dict get $study spread_median_pct]  0.5
+    expect_close [dict get $study cold_pct]           2.0
+    expect_close [dict get $study cold_median_pct]    1.0
+    expect_close [dict get $study hot_pct]            3.0
+    expect_close [dict get $study hot_median_pct]     1.5
+    expect_close [dict get $study yield_pct]          50.0
+    expect_close [dict get $study out_of_range_pct]   20.0
+}
+
+proc test_out_of_range_known {} {
+    expect_close [out_of_range_pct {code0 {0 15} code1 {15 15} code2 {15 15} code3 {15 31}}] 100.0
+    expect_close [out_of_range_pct {code0 {0 15} code1 {15 15} code2 {15 15} code3 {15 15}}] 50.0
+    expect_close [out_of_range_pct {code0 {1 30} code1 {15 15} code2 {15 15} code3 {15 15}}] 0.0
+    expect_close [out_of_range_pct {code0 {15 31} code1 {15 15} code2 {15 15} code3 {15 15}}] 50.0
+}
+
+proc test_study_rejects {} {
+    expect_error {study_figures [draws model_draws_short.txt] 10 1.5}    "*calibrated_pct holds 9 of 10 draws*"
+    expect_error {study_figures [draws model_draws_bad_code.txt] 10 1.5} "*draw 5 has \"32.0\" for a 5-bit code*"
+    expect_error {study_figures [draws model_draws_no_hot.txt] 10 1.5}   "*no \"hot_pct\"*"
+    expect_error {out_of_range_pct {code0 {15} code1 {15} code2 {15 15} code3 {15}}} "*draw 2 has \"\"*"
 }
 
 run_tests

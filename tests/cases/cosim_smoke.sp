@@ -1,6 +1,6 @@
 olobias-trim sequencer cosimulation smoke test
 * ============================================================================
-* cosim_smoke.sp  sequencer through d_cosim and the kit buffers
+* cosim_smoke.sp  sequencer through d_cosim and the kit inverters
 * ============================================================================
 
 * harness.sp is a copy of benches/harness.sp with $ROOT replaced by the
@@ -54,7 +54,7 @@ rhold   cmp   0 1T
 * Run and report
 * ----------------------------------------------------------------------------
 * done_cycles counts the rising clk edges after the first one that sees
-* rst_n high, up to the one that raises done. The sequencer gives 30, and
+* rst_n high, up to the one that raises done. The sequencer gives 26, and
 * the deck exits with status 1 on any other count or on a code other than 12.
 .control
 set num_threads=1
@@ -80,7 +80,7 @@ let stamp = time[0,last-1]
 let edges = (before lt half) and (after ge half) and (stamp gt t_first) and (stamp le t_done)
 let done_cycles = mean(edges) * length(edges)
 echo "done_cycles = $&done_cycles"
-if done_cycles <> 30
+if done_cycles <> 26
   let failures = failures + 1
 end
 
