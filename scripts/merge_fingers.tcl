@@ -5,8 +5,11 @@
 # which makes a whole-circuit calibration several times slower. Fingers with
 # the same nets, length and finger width are merged into one device with the
 # summed width, nf and junctions, so the kit draws one mismatch value of the
-# summed area, as for the schematic's device. Dummies with every terminal on
-# one net carry nothing and are dropped. Every other line is kept as it is.
+# summed area, as for the schematic's device. Dummies with drain, gate and
+# source on one net carry nothing and are dropped, as LVS drops them, whatever
+# their body. Magic gives such a dummy the whole area of its node once more,
+# which would double the junction of a summing node. Every other line is kept
+# as it is.
 #
 #   tclsh merge_fingers.tcl EXTRACTED.spice MERGED.spice
 
@@ -110,7 +113,7 @@ proc merge::netlist {text} {
 
         lassign [parse_transistor $fields "line $line_number"] \
             name drain gate source body model parameters
-        if {$drain eq $gate && $gate eq $source && $source eq $body} {
+        if {$drain eq $gate && $gate eq $source} {
             continue
         }
 

@@ -30,8 +30,9 @@ proc devices {text} {
 # ----------------------------------------------------------------------------
 # Three fingers of out0 (one turned round, one of nf=2) make one device of
 # W=8 and nf=4, whose junctions follow the first finger's drain. The lone
-# out1 finger, the W=1 finger and the L=4 finger stay apart, and the dummy
-# with every terminal on vdd goes.
+# out1 finger, the W=1 finger and the L=4 finger stay apart, and both
+# dummies go: the one with every terminal on vdd, and the one tied to out1
+# in the vdd well.
 proc test_known_answer {} {
     set merged [devices [merge::netlist [case_text merge_fingers.spice]]]
     expect_equal [llength $merged] 4
