@@ -5,9 +5,9 @@ CONFIG   := signoff/olobias_trim.toml
 BUILD    := build
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all cal flow layout extracted pictures plots test test-measure test-merge test-figures test-model test-logic test-flow \
+.PHONY: all cal flow layout extracted pictures plots test test-measure test-cal-table test-merge test-figures test-states test-model test-logic test-flow \
         test-signoff-all test-sequencer test-cosim \
-        crossings mismatch-typical mismatch-corners clean
+        crossings mismatch-typical mismatch-corners base-sweep clean
 
 all: $(BUILD)/sequencer.vvp $(BUILD)/model_codes.vvp $(BUILD)/model_mismatch.vvp extracted
 
@@ -34,6 +34,13 @@ $(BUILD)/model_mismatch.vvp: $(MODEL) model/mismatch_tb.sv | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
+# A nominal model run at typical gives the figures about which the mismatch
+# study is run again over the base's gate area and a common base offset.
+# VIEW=--schematic runs the schematics of the drawn blocks.
+base-sweep: $(BUILD)/sequencer.vvp $(BUILD)/model_codes.vvp $(BUILD)/model_mismatch.vvp
+	signoff sim $(CONFIG) model --corner typical --samples 0 $(VIEW) --out $(BUILD)/base_sweep/run
+	tclsh scripts/model.tcl sweep $(BUILD)/base_sweep/run/spec/model/typical $(BUILD)/base_sweep/table.txt
+
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
@@ -44,10 +51,13 @@ DRAWN := dist_mirror trim_array
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 # Each script draws its cell in the current folder and writes CELL.gds there.
+# Magic exits with 0 after an error in the script, so the old GDS is removed
+# first and a missing one fails with the script's error.
 $(BUILD)/layout/%.gds: layout/%.tcl
 	mkdir -p $(BUILD)/layout
+	rm -f $@
 	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
-	test -s $@
+	test -s $@ || { grep -i error $(BUILD)/layout/$*.log; exit 1; }
 
 # Magic's extraction has one device a finger. The merged netlist, which the
 # drawn blocks' configurations name, has one device a schematic device.
@@ -66,7 +76,7 @@ doc/plots/%_layout.png: $(BUILD)/layout/%.gds scripts/layout_png.py
 # Datasheet plots from a nominal run at typical and the draws that
 # mismatch-typical leaves in build/mismatch_typical. gnuplot draws them.
 plots: all
-	signoff sim $(CONFIG) cal hold model --corner typical --samples 0 --out $(BUILD)/plots_run
+	signoff sim $(CONFIG) cal hold model psrr --corner typical --samples 0 --out $(BUILD)/plots_run
 	tclsh scripts/plots.tcl $(BUILD)/plots_run $(BUILD)/mismatch_typical doc/plots
 
 # ----------------------------------------------------------------------------
@@ -79,8 +89,10 @@ flow:
 # ----------------------------------------------------------------------------
 # Calibration at typical
 # ----------------------------------------------------------------------------
+# One nominal run, with no mismatch draw, and its table of codes and currents
 cal: all
-	signoff sim $(CONFIG) cal --corner typical
+	signoff sim $(CONFIG) cal --corner typical --samples 0 --out $(BUILD)/cal
+	tclsh scripts/cal_table.tcl $(BUILD)/cal/spec/cal/typical/cal_raw.txt
 
 # ----------------------------------------------------------------------------
 # Recorded runs outside CI
@@ -109,11 +121,17 @@ mismatch-corners: all
 test-measure:
 	tclsh tests/test_measure.tcl
 
+test-cal-table:
+	tclsh tests/test_cal_table.tcl
+
 test-merge:
 	tclsh tests/test_merge.tcl
 
 test-figures:
 	tclsh tests/test_figures.tcl
+
+test-states:
+	tclsh tests/test_states.tcl
 
 test-logic:
 	tclsh tests/test_logic.tcl
@@ -146,7 +164,7 @@ test-cosim: $(BUILD)/sequencer.vvp
 # together.
 SIGNOFF_RUNS := signoff/olobias_trim.toml:8 signoff/dist_mirror.toml:2:early signoff/trim_array.toml:7
 
-test: all test-measure test-merge test-figures test-model test-logic test-flow test-signoff-all test-sequencer test-cosim
+test: all test-measure test-cal-table test-merge test-figures test-states test-model test-logic test-flow test-signoff-all test-sequencer test-cosim
 	tclsh scripts/signoff_all.tcl $(BUILD) $(SIGNOFF_RUNS)
 
 clean:

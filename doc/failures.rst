@@ -238,3 +238,96 @@ side by side (24 minutes 3 seconds and 173.4 CPU minutes). The side-by-side
 script first started its runs with exec and never waited for them, so the
 shell's timer left out their CPU time. It now opens each run as a pipeline
 and closes it at the end.
+
+27  Start-up sense carried supply ripple into pbias
+===================================================
+
+With every rail of the new output stage ideal, pbias still missed vdd's ripple
+by 1.0 mV/V at 100 kHz, which limits the supply rejection to about 27 dB. The
+start-up's sense device had its 16 um2 gate on pbias and sat in triode with
+its drain on the ground-referenced sense node, so its channel coupled pbias to
+ground. With that gate taken off pbias the miss fell to 0.15 to 0.19 mV/V.
+The start-up was redrawn around a small saturated sense device (note 33).
+
+28  Master's cascodes put ripple on the NMOS side
+=================================================
+
+The master's PMOS cascodes were 50 fingers wide. MC1's drain junction, in the
+vdd well, injected supply ripple into ncas, and the loop passed it on to
+pbias (0.43 mV/V against 0.16 mV/V with small cascodes). The cascodes and the
+feed's cascode are now W=8 L=0.5. At W=4 L=1 the mirror drains had only 29 mV
+at slow_cold, so L=0.5 keeps them 0.11 to 0.2 V under vdd. MN3 and MN4 are
+W=2, because MN4's drain is a ground-referred junction on pbias.
+
+29  Rails decoupled to vdd missed its ripple by 5%
+==================================================
+
+With W=10 L=10 MOS capacitors on pcasc, pon and pout, the rails missed vdd's
+ripple by 8.8%, 6.4% and 5.4% at typical. The wire estimates put 50 fF of each
+rail to ground, and a PMOS capacitor at pon's 0.8 V of gate drive gives only
+2.5 fF/um2. pon and pout now have 1.8 pF MIM capacitors over each trim array,
+bottom plate on vdd, the rails' wire estimates are 5 fF to ground and 45 fF to
+vdd as the rails run over vdd-tied well, and the misses are 0.5% and 0.25%.
+
+30  Half step 0.64 of a trim step
+=================================
+
+The replica half step first had six W=7 L=14 fingers in series, whose W/L of
+1/12 against the copy's 16 predicts 0.52 of a step. It measured 0.62 to 0.66,
+because a series stack carries about a quarter more than its summed length
+predicts. Seven fingers of L=15 measure 0.50 to 0.54.
+
+31  First decision of branch 0 a tenth of a volt low
+====================================================
+
+Without the settling cycle, branch 0 ended one code high at typical in a
+nominal run, where the other branches agreed. During the wait no branch was on
+the comparison node, so the copy drew its whole current through the node
+reset from vref, which sagged by 0.1 V through the ladder's resistance. The
+node was reset to the sagged level and vref recovered at the start of the
+first decision. Branch 0 is now put on the node for the wait, so the reset
+carries only the branch's difference from the copy.
+
+32  Short base fingers left the trim range
+==========================================
+
+Shrunk to the held-code spread's limit alone, a base of W/L near 85 would have
+fingers near L=0.5. Such a base moved against the units' W=2 L=2 fingers by
+-20% at slow_cold and +25% at fast_hot relative to typical, because the two
+lie in different model bins, which is beyond the trim range of 85% to 116%.
+The ratio moves by -10% and +8% at L=1 and by -8% and +6% at L=1.2, so the
+bases are 49 fingers of W=2 L=1.2 and the codes sit at 18, 15 and 12 at
+slow_cold, typical and fast_hot in nominal runs.
+
+33  Start-up redrawn, then released too early
+=============================================
+
+The start-up now compares a plain copy of the master current with a
+source-degenerated one, so it stays armed below about a fifth of the operating
+current and lets go above it, with no partial pull that can hold a trickle.
+A first version pulled pbias with a low-threshold PMOS, a device outside the
+IP's set of nfet_01v8, pfet_01v8 and res_xhigh_po, and held the release for
+130 us with a chain of 40 long devices, because pon and pout took some 200 us
+to slew after power-up. pon and pout now have pulls of their own while armed,
+and the chain is four devices. With a chain of one device a 10 us ramp lifted
+sense through the P side's junctions and released the start-up before the
+master conducted, so the master was still off at reset release at typical and
+slow_cold. The four-device delay of about 40 us holds it until the master
+runs at every corner and both ramps.
+
+34  Supply sweep found a false pout state
+=========================================
+
+The first headroom bench swept vdd with .dc. At slow_cold, code 31, its first
+point landed with pout at 0.58 V instead of 0.28 V and reported a summing node
+only 127 mV under vdd. The drop is now read from the hold bench's slow supply
+ramps, which start from a power-up transient.
+
+35  Opened master off its point in the loop bench
+=================================================
+
+With both drawn blocks extracted, the loop bench at slow_cold found the
+opened top's comparison node on the other clamp from the closed top's in the
+calibration state, and the opened master sat 28.6 mV off. A node between the
+branch and the copy has no DC level of its own, so each top's node is now held
+at its own vref in that state.

@@ -2,7 +2,7 @@
 # plots.tcl  datasheet plots from recorded runs
 # ============================================================================
 # tclsh scripts/plots.tcl RUN DRAWS OUT
-#   RUN    signoff sim folder holding cal, hold and model at typical
+#   RUN    signoff sim folder holding cal, hold, model and psrr at typical
 #   DRAWS  signoff sim folder of the transistor mismatch draws (cal)
 #   OUT    folder for the PNG files
 
@@ -41,8 +41,9 @@ proc gnuplot {name script} {
 # ----------------------------------------------------------------------------
 # Calibration transient
 # ----------------------------------------------------------------------------
-# Branch 0's search: its settling cycle and five decisions, from the cal
-# bench's comparison node record. Time counts from the reset release.
+# Branch 0's search: the wait, with branch 0 already on the node, and its
+# five decisions, from the cal bench's comparison node record. Time counts
+# from the reset release.
 proc calibration_plot {} {
     global run
     set folder [file join $run spec cal typical]
@@ -50,8 +51,8 @@ proc calibration_plot {} {
     set table [measure::read_table [file join $folder cal_wave]]
     set period [expr {1.0 / 32768}]
     set release [expr {10e-6 + 8 * $period}]
-    set from [expr {$release + 3.5 * $period}]
-    set to   [expr {$release + 10.5 * $period}]
+    set from [expr {$release + 1.5 * $period}]
+    set to   [expr {$release + 9.5 * $period}]
 
     set rows {}
     foreach time [dict get $table time] node [dict get $table v(xdut.cal)] \
@@ -130,41 +131,73 @@ plot '$model_data' using 1:2 with points pt 7 ps 0.15 lc rgb '#9090b0' title 'mo
 # Held outputs
 # ----------------------------------------------------------------------------
 # Codes held at 0, 15 and 31: branch 0 over its output voltage, and all
-# four outputs at code 15 over the supply
+# four outputs at code 15 over the supply, both read from the hold bench's
+# slow ramps
 proc held_plot {} {
     global run
     set folder [file join $run spec hold typical]
     set compliance_files {}
     foreach word {0 15 31} {
-        set table [measure::read_table [file join $folder compliance0_$word]]
+        set table [measure::read_table [file join $folder compliance_$word]]
         set rows {}
-        foreach volts [dict get $table v-sweep] amps [dict get $table i(vout0)] {
+        foreach volts [dict get $table v(iout0)] amps [dict get $table i(vout0)] {
             lappend rows [list $volts [expr {$amps * 1e9}]]
         }
         lappend compliance_files $word [write_data compliance_$word.dat $rows]
     }
     set table [measure::read_table [file join $folder supply_15]]
     set rows {}
-    foreach volts [dict get $table v-sweep] a [dict get $table i(vout0)] b [dict get $table i(vout1)] \
+    foreach volts [dict get $table v(vdd)] a [dict get $table i(vout0)] b [dict get $table i(vout1)] \
             c [dict get $table i(vout2)] d [dict get $table i(vout3)] {
         lappend rows [list $volts [expr {$a * 1e9}] [expr {$b * 1e9}] [expr {$c * 1e9}] [expr {$d * 1e9}]]
     }
     set supply_data [write_data supply_15.dat $rows]
     set compliance_plot {}
     foreach {word path} $compliance_files {
-        lappend compliance_plot "'$path' using 1:2 with linespoints pt 7 ps 0.5 title 'code $word'"
+        lappend compliance_plot "'$path' using 1:2 with lines lw 1.5 title 'code $word'"
     }
     set compliance_plot [join $compliance_plot ", "]
     gnuplot held_outputs [subst -nocommands {
-set multiplot layout 1,2 title "Held codes at typical, schematic and extracted blocks"
+set multiplot layout 1,2 title "Held codes at typical, slow ramps after power-up, schematic and extracted blocks"
 set grid
 set ylabel "output current (nA)"
 set xlabel "output voltage (V)"
 set key bottom right
 plot $compliance_plot
 set xlabel "supply (V)"
-plot for [column=2:5] '$supply_data' using 1:column with linespoints pt 7 ps 0.5 title sprintf('iout%d', column - 2)
+plot for [column=2:5] '$supply_data' using 1:column with lines lw 1.5 title sprintf('iout%d', column - 2)
 unset multiplot
+}]
+}
+
+# ----------------------------------------------------------------------------
+# Supply ripple
+# ----------------------------------------------------------------------------
+# Output ripple current per volt of supply ripple over frequency, codes held,
+# with the current that the 40 dB stretch allows at the output's own level
+proc ripple_plot {} {
+    global run
+    set folder [file join $run spec psrr typical]
+    set table [measure::read_table [file join $folder psrr_sweep]]
+    set figures [measure::read_figures [file join $folder psrr_figures.txt]]
+    set allowed [expr {0.01 * [measure::need $figures bias_na] / [measure::need $figures supply_v]}]
+    set rows {}
+    foreach hertz [dict get $table frequency] ripple [dict get $table ripple_na] {
+        lappend rows [list $hertz $ripple]
+    }
+    if {[llength $rows] < 20} {
+        error "$folder: [llength $rows] points of output ripple"
+    }
+    set data [write_data ripple.dat $rows]
+    gnuplot supply_ripple [subst -nocommands {
+set title "Output ripple per volt of supply ripple at typical, codes held at 15"
+set xlabel "frequency (Hz)"
+set ylabel "output ripple (nA/V)"
+set logscale xy
+set grid
+set key top left
+plot '$data' using 1:2 with lines lw 1.5 title 'iout0', \\
+     $allowed with lines dt 2 lc rgb 'black' title '40 dB at 100 kHz'
 }]
 }
 
@@ -172,4 +205,5 @@ measure::run {
     calibration_plot
     spread_plot
     held_plot
+    ripple_plot
 }
