@@ -7,7 +7,7 @@ IVERILOG := iverilog -g2012 -Wall
 
 .PHONY: all cal flow layout extracted pictures plots test test-measure test-cal-table test-merge test-figures test-states test-model test-logic test-flow \
         test-signoff-all test-sequencer test-cosim \
-        crossings mismatch-typical mismatch-corners base-sweep clean
+        crossings saturation mismatch-typical mismatch-corners base-sweep clean
 
 all: $(BUILD)/sequencer.vvp $(BUILD)/model_codes.vvp $(BUILD)/model_mismatch.vvp extracted
 
@@ -106,6 +106,10 @@ crossings: all
 	signoff sim benches/crossings.toml loop psrr hold cal $(VIEW) -j $(JOBS) --samples 0 \
 	    --corner slow_cold,fast_hot_low,slow_passives_low,fast_passives_high \
 	    --out $(BUILD)/crossings
+
+saturation: all
+	signoff sim benches/crossings.toml saturation --schematic -j $(JOBS) --samples 0 \
+	    --corner typical,slow_cold,fast_hot --out $(BUILD)/saturation
 
 mismatch-typical: all
 	signoff sim $(CONFIG) cal $(VIEW) --corner typical --samples 50 --seed 7 -j $(JOBS) \

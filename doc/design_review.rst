@@ -9,7 +9,10 @@ The plan was reviewed against the requirements before any circuit was drawn,
 by readers who had no part in it and worked concrete cases by hand. A second
 reading of the plan added case S1. The first landing was then read as a design
 review, with CI rerun and wider mismatch draws, which gave findings F1 to F6,
-and the plan's change for them was reviewed again (C1 to C4). Each table gives
+and the plan's change for them was reviewed again (C1 to C4). The second
+landing was read again as a design review, with CI rerun, which gave F7 to
+F11, and the plan for the whole IP that followed was reviewed (W1 to W5).
+Each table gives
 the failing case, its severity, the fix that the design carries, and the test
 or run that covers it now. A case whose part is not built yet is listed in
 signoff/pending under the part's key.
@@ -235,3 +238,112 @@ table.
        which the pex check matches against the schematic.
      - tests/test_merge.tcl; pex in signoff/dist_mirror.toml and
        signoff/trim_array.toml
+
+4  Findings for the whole IP
+============================
+
+The findings of the review of the second landing and of the review of the
+plan for the whole IP are listed in the following table. W1 and W2 belong to
+the background recalibration and to the eight-output variant, which are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F7
+     - The codes of every CI run lay between 13 and 17. The bases were about
+       six times larger than the calibration needs, and the untrimmed spread
+       stayed under 1.9% over 50 draws.
+     - serious
+     - Bases of 49 fingers of W=2 L=1.2 (118 um2, 1.1% sigma). The model's
+       held-code spread stays within 2.4% at every area down to 5 um2, so the
+       trim range sets the floor: a shorter finger moves against the units
+       by more over the corners than the range holds (failure note 32). The
+       mirror and trim array are drawn at 44% and 43% gate density.
+     - pretrim_spread and drift (ten seeds), the base sweep of the base
+       sizing document (``make base-sweep``), gate density in the layout
+       table of the datasheet
+   * - F8
+     - The undegenerated half-step stack measured 0.38 of a step.
+     - moderate
+     - The half step shares the copy's source and its degeneration, seven
+       W=7 L=15 fingers in series.
+     - half_step, a row of the design's own at 0.45 to 0.55 LSB at every
+       corner (half_step bench)
+   * - F9
+     - done came at 30.7 cycles against 32.
+     - moderate
+     - The summing node stays put when the select moves, so the settling
+       cycle is gone, and branch 0 sits on the comparison node during the
+       wait (failure note 31). done comes at 26.2 to 26.7 cycles.
+     - done_cycles (startup bench); tests/sequencer_tb.sv and the logic bench
+   * - F10
+     - The main job ran fourteen calibrations and printed no codes.
+     - moderate
+     - ``make cal`` runs one nominal calibration at typical and prints each
+       branch's code and its current before and after, the spread and the
+       error against the copy (scripts/cal_table.tcl).
+     - tests/test_cal_table.tcl
+   * - F11
+     - A .dc sweep of vdd found a state with every output near 1 nA, which a
+       30 ms transient held, because the start-up inverter sat in its linear
+       region and its weak pull kept a trickle of master current.
+     - serious
+     - The start-up compares a plain copy of the master current with a
+       degenerated one and is fully on below about a fifth of the operating
+       current and off above it (failure note 33). The hold bench takes its
+       figures from slow ramps after a power-up transient.
+     - low_states, a row of the design's own at 0 at every corner (states
+       bench: fine .dc sweeps at codes 0 and 31, 30 ms runs from every low
+       point, a 10 ms ramp and six dips); the fault startup_linear_restored;
+       supply and compliance (hold bench)
+   * - W1
+     - Re-enabling the copy's gate for a background check would pull nbias
+       down by about 0.25 V and collapse every output.
+     - serious
+     - Belongs to the background recalibration, not built yet: the copy will
+       stay on and be steered at its cascode's drain.
+     - not built
+   * - W2
+     - Eight outputs with one decision a period would put done near 47
+       cycles.
+     - serious
+     - Belongs to the eight-output variant, not built yet: two comparison
+       nodes will share the copy in alternate half periods.
+     - not built
+   * - W3
+     - On real rails the new output stage would stop near 20 dB, because a
+       rail that misses vdd's ripple by a fraction d passes j w C d from
+       every node that it biases.
+     - serious
+     - pon and pout are decoupled to vdd by 1.8 pF of MIM over each trim
+       array, whose bottom plate is a vdd shield over the stacks and tails.
+       The start-up's sense device no longer couples pbias to ground (failure
+       note 27) and the master's cascodes are small (note 28). The psrr bench
+       prints each rail's and summing node's miss in mV/V.
+     - psrr_stretch, printed and listed in signoff/pending with its three
+       recorded attempts (39.9 dB at slow_cold on the schematic, 36.2 dB
+       extracted)
+   * - W4
+     - 146 of 150 CPU-minutes were already spent before the new blocks.
+     - serious
+     - The harness drives through kit inverters, the drawn blocks are
+       judged by their own calibrations only, and the README keeps a table of
+       runs and CPU-seconds for each configuration.
+     - the README's compute table, measured on a clean clone
+   * - W5
+     - A diode stacked on a pbias-gated copy of the base leaves the out
+       cascode replica without an operating point.
+     - serious
+     - One current defines the replica: 96 nA from a sink on nbias through a
+       copy of the out cascode under 1,800 squares of res_xhigh_po, which
+       sets the summing nodes 0.30 to 0.42 V under vdd.
+     - headroom, a row of the design's own at 200 mV (hold bench); the
+       fault replica_drop_bypassed; the saturation margins of the recorded
+       runs

@@ -148,11 +148,14 @@ proc node_figures {node sink injection early late window} {
     if {$sink <= 0} {
         error "node_figures: node sink of $sink A"
     }
+    # Cycle 0 feeds only a figure for the record, and it starts from vref's
+    # droop, which can leave it against a clamp when the branch is far from
+    # the copy, so only the fitted cycles must stay clear of the clamps.
     set readings {}
     foreach cycle {0 1 2 3} {
         foreach when {early late} {
             set value [measure::need $node node${cycle}_$when]
-            if {abs($value) > 0.25} {
+            if {$cycle > 0 && abs($value) > 0.25} {
                 error "node_figures: cycle $cycle reads $value V against vref, near the node's clamps"
             }
             dict set readings $cycle $when $value

@@ -9,7 +9,10 @@ set sweep_from 1.62
 set sweep_to   1.98
 set sweep_step 0.01
 
+# Codes and the output voltage of each sweep. The outputs sit at the ends of
+# their range, where a partial start-up state was once found at code 31.
 set words {0 31}
+set sweep_outputs {0 0.2 31 1.1}
 
 # run lengths and the averaging window at the end of each, s
 set reference_time 1e-3
@@ -90,9 +93,9 @@ proc end_values {ends path} {
 }
 
 proc sweep_deck {word} {
-    global sweep_from sweep_to sweep_step master_current
+    global sweep_from sweep_to sweep_step master_current sweep_outputs
     set text [ip_text "olobias-trim supply sweep, codes at $word" $word]
-    append text [sources {{vdd}} 0.6]
+    append text [sources {{vdd}} [dict get $sweep_outputs $word]]
     append text ".control
 save all $master_current
 dc vvdd $sweep_from $sweep_to $sweep_step
@@ -125,9 +128,9 @@ tran 100n $reference_time 0 1u uic
 }
 
 proc state_deck {word index supply nodes} {
-    global state_time master_current master_drop
+    global state_time master_current master_drop sweep_outputs
     set text [ip_text "olobias-trim run from a low state, codes at $word" $word]
-    append text [sources $supply 0.6]
+    append text [sources $supply [dict get $sweep_outputs $word]]
     dict for {node value} $nodes {
         append text ".ic v($node)=$value\n"
     }

@@ -100,6 +100,10 @@ write_lines model_node_garbled.txt [lreplace $lines 19 19 "node1_late = -9.3e-02
 # reset step of -3 mV, 1.5 nA taken away from a branch netting +0.8 nA
 write_lines model_node_negative.txt [node_readings -0.003 -1.5e-9 0.8e-9 -0.004 0.015]
 
+# cycle 0, which is only recorded, ends 0.2 V under its prediction, against a
+# clamp
+write_lines model_node_first_clamped.txt [node_readings 0.002 1.5e-9 -1e-9 -0.2 -0.02]
+
 # cycle 1 ends against the low clamp
 write_lines model_node_clamped.txt [node_readings 0.002 1.5e-9 -3e-9 0.004 -0.02]
 

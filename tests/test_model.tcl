@@ -166,6 +166,14 @@ proc test_node_negative {} {
     expect_close [dict get $node code_kick]    0.015
 }
 
+# Cycle 0 against a clamp still gives the fitted figures
+proc test_node_first_clamped {} {
+    set node [node_case model_node_first_clamped.txt 1.5e-9]
+    expect_close [dict get $node node_farads]  160e-15
+    expect_close [dict get $node reset_step]   2e-3
+    expect_close [dict get $node first_error]  -0.2
+}
+
 proc test_node_rejects {} {
     expect_error {node_case model_node_good.txt -1.5e-9}   "*moved the slope*"
     expect_error {node_case model_node_good.txt 0}         "*no current added*"
