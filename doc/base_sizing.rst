@@ -202,6 +202,22 @@ at most 0.135% of draws out of range at every offset is 20 um2, and at 14 um2
 the offset of +6% leaves 0.175%. The present 118 um2 is about six times that
 floor, with a held-code spread of 1.25% and no draw out of range.
 
+The area is set by the finger's length. A base carries about 85 units, so
+its W/L is fixed near 85 times the unit's, and its gate area is that ratio
+times L squared, whatever the width. The ratio of base to unit current moves
+over the corners by more as the base's finger gets shorter (failure note 32
+of the design failures): -20% and +25% at L=0.5, -10% and +8% at L=1, and -8%
+and +6% at L=1.2. The swept offsets are those of L=1.2, the shortest length
+whose corner shift this sweep shows in range, so 118 um2 is the smallest
+base that this sweep supports. A base of 20 um2 would need fingers near
+L=0.5, whose shift lies far outside the swept offsets. L=1, about 85 um2,
+was not swept at its own offsets.
+
+On the transistors this base gives an untrimmed spread of 0.89% to 2.21%
+over the ten locked seeds at typical, both drawn blocks extracted, which
+misses the aim of 3% at the worst seed. The model's median of 1.82% at 118
+um2 agrees with that range.
+
 5  Limitations
 ==============
 

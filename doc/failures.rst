@@ -323,6 +323,13 @@ point landed with pout at 0.58 V instead of 0.28 V and reported a summing node
 only 127 mV under vdd. The drop is now read from the hold bench's slow supply
 ramps, which start from a power-up transient.
 
+The first saturation check used .op, and at slow_cold it landed on a state
+with the master resistor's top node at about 3.7e8 V, which looked like a
+start-up that had stuck. Hysteresis was added to the start-up for it, and
+then broke the DC convergence of other benches, so it was taken out again.
+The saturation check now reads its margins at the end of a power-up
+transient (the recorded runs, section 7).
+
 35  Opened master off its point in the loop bench
 =================================================
 
@@ -331,3 +338,15 @@ opened top's comparison node on the other clamp from the closed top's in the
 calibration state, and the opened master sat 28.6 mV off. A node between the
 branch and the copy has no DC level of its own, so each top's node is now held
 at its own vref in that state.
+
+36  Model's node run against a clamp at fast_hot
+================================================
+
+The model bench's short run of the comparison node holds branch 0 at its
+calibrated code, which may lie up to a step under the copy and the half
+step. At fast_hot a step ramps the node by about 0.3 V in one window, so in
+one mismatch draw the node ran to within 0.25 V of vref's clamps in cycle 3,
+and the fit stopped there. An ideal current now takes back the branch's
+difference from the node's sink, as the held deck gives it, from cycle 0 on,
+so the node stays near vref in every fitted cycle. With it, the model's codes
+equal the transistors' in 23 of 24 branches of the model_codes row's runs.

@@ -7,7 +7,9 @@ olobias-trim recorded runs
 
 These runs are too long for CI and are made by make targets. Each section
 gives the command, the netlists that it simulated and the result, misses
-included. The seed bases differ from the ones that CI draws.
+included. The seed bases differ from the ones that CI draws. Sections 2 to 5
+were made on the revision before the vdd-referred output stage, and
+sections 6 and 7 on the present one.
 
 2  Mismatch at typical, 50 draws
 ================================
@@ -219,3 +221,115 @@ at slow_cold gave a supply change of 0.043% and a compliance of 0.03%, apart
 from one DC point at 0.4 V that converged to a false solution. 40 dB needs
 about 25 dB more than that filter gives, which takes a corner 18 times lower,
 about 720 pF at 100 kOhm, or a regulator of its own for the IP.
+
+6  Supply rejection of the output stage
+======================================
+
+The output stage holds every node of the current path a fixed drop under
+vdd, so supply ripple reaches an output only through capacitance from a node
+that misses vdd's ripple, as j w C times the miss. Three attempts were made
+against the 40 dB stretch row at 100 kHz, each run with ``signoff sim
+signoff/olobias_trim.toml psrr --samples 0`` at the three corners, and they
+are listed in the following table. The psrr bench prints each rail's and
+summing node's miss of vdd's ripple in mV/V beside psrr_db.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Design
+     - typical
+     - slow_cold
+     - fast_hot
+     - Misses, mV/V, slow_cold
+   * - pcasc, pon and pout decoupled by 100 um2 PMOS capacitors, the first
+       cut's start-up, schematic (a trial deck of the whole IP with ideal code
+       levels, typical only)
+     - 23.1 dB
+     - not run
+     - not run
+     - pcasc 81, pon 67, pout 47 at typical
+   * - pon and pout decoupled by 1.8 pF of MIM over each trim array, the
+       first cut's start-up, schematic
+     - 27.6 dB
+     - 28.3 dB
+     - not run
+     - pbias 1.15, pon 4.8, pout 2.4
+   * - the present design, with the start-up's sense device kept off
+       ground-referenced nodes, schematic
+     - 41.1 dB
+     - 39.9 dB
+     - 42.0 dB
+     - pbias 0.22, pon 4.8, pout 2.5
+   * - the present design, both drawn blocks extracted
+     - 36.8 dB
+     - 36.1 dB
+     - 37.1 dB
+     - pon 7.9 on the extracted array
+
+The best figure is the present design's, 36.1 dB at slow_cold on the
+extracted blocks. It misses the budget line of 0.3 fF of ripple-following
+capacitance a node in two places. The drawn mirror puts 2.5 fF of pbias poly
+over the substrate within about 5 um of its well edge, and with that
+capacitor removed by hand the mirror's extraction alone gave 39.8 dB at
+slow_cold instead of 37.9 dB. On the extracted trim array pon misses vdd's
+ripple by 7.9 mV/V against 4.8 mV/V on the schematic, from 3.5 fF of wiring
+from pon to vss. A wider well margin around the mirror would cost its 40% gate
+density.
+
+7  Saturation margins
+=====================
+
+``make saturation`` runs benches/saturation.sp at typical, slow_cold and
+fast_hot with the schematics of every block (``signoff sim
+benches/crossings.toml saturation --schematic``), on commit 363c424. Each case
+powers up the IP with the supply at 1.62 or 1.98 V, the outputs at 0.2 or
+1.1 V and every code at 0 or 31, and reads each listed device's |vds| less
+the model's |vdsat| at the end. The least margin of each device over the
+eight cases is listed in the following table, in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Device
+     - typical
+     - slow_cold
+     - fast_hot
+   * - base
+     - 296
+     - 260
+     - 349
+   * - unit stack, bit 0 and bit 4
+     - 101
+     - 90
+     - 101
+   * - steering, bit 0 and bit 4
+     - 109
+     - 84
+     - 146
+   * - out cascode
+     - 70
+     - 123
+     - -14
+   * - master pair
+     - 94
+     - 53
+     - 134
+   * - NMOS cascode feed
+     - 127
+     - 85
+     - 168
+   * - summing node under vdd
+     - 340 to 371
+     - 300 to 337
+     - 399 to 436
+
+Every device keeps a positive margin at every locked corner. The one
+negative figure is the out cascode at fast_hot's process and temperature
+with the supply at 1.62 V and the output at 1.1 V, a crossing of the
+specification's ranges rather than a locked corner: the summing node sits
+0.43 V under vdd there, which leaves the cascode 0.1 V against a vdsat of
+0.12 V. A first version of this check used .op, which at slow_cold landed on
+a state with the master resistor's node at hundreds of megavolts, so every
+case now starts from a power-up transient.

@@ -176,8 +176,12 @@ set trip_levels {-0.059 -0.035 -0.019 -0.007 0.003 0.011 0.018 0.025 0.033 0.043
 # that the copy pulls vref down. Branch 0 is selected as the reset opens and
 # held at the transistors' code in cycles 0 to 2, with an ideal current added
 # in cycle 2, and at that code with its MSB toggled in cycle 3, where an ideal
-# current takes back the MSB's step. The other branches hold code 15. Every
-# cycle is read early and late in its integration window.
+# current takes back the MSB's step. From cycle 0 on, a further ideal current
+# takes back the branch's difference from the node's sink that the held deck
+# gives, because a calibrated branch may lie up to a step under the copy and
+# the half step, which at fast_hot ramps the node most of the way to a clamp
+# in one window. The other branches hold code 15. Every cycle is read early
+# and late in its integration window.
 set node_period    [expr {1.0 / 32768}]
 set node_start     340e-6
 set node_early     0.5e-6
@@ -209,7 +213,7 @@ proc node_code_source {bit code code3} {
     return "vd_code$bit d_code$bit 0 [pwl_text [list 0 0 10e-6 $first $at $first [expr {$at + 1e-9}] $last]]"
 }
 
-proc node_deck {code code3 injection compensation} {
+proc node_deck {code code3 centring injection compensation} {
     global folder dut_lines harness_lines node_period node_early node_late
     global trip_start trip_period trip_levels
     set half [expr {$node_period / 2}]
@@ -235,8 +239,10 @@ proc node_deck {code code3 injection compensation} {
     append text ".model node_drive sw vt=0.5 vh=0.2 ron=100k roff=1e15\n"
 
     # ideal currents into the node
-    set points [list 0 0 [node_edge 2] 0 [expr {[node_edge 2] + 1e-9}] $injection \
-        [node_edge 3] $injection [expr {[node_edge 3] + 1e-9}] $compensation]
+    set points [list 0 0 [node_edge 0] 0 [expr {[node_edge 0] + 1e-9}] $centring \
+        [node_edge 2] $centring [expr {[node_edge 2] + 1e-9}] [expr {$centring + $injection}] \
+        [node_edge 3] [expr {$centring + $injection}] \
+        [expr {[node_edge 3] + 1e-9}] [expr {$centring + $compensation}]]
     append text "iadd    0      xdut.cal [pwl_text $points]\n\n"
 
     # latch clock, each drive level strobed in the second half of its 2 us
@@ -320,7 +326,7 @@ proc node_run {held figures code} {
 
     set raw [file join $folder node_raw.txt]
     file delete -force $raw
-    run_deck node [node_deck $code $code3 $injection $compensation]
+    run_deck node [node_deck $code $code3 [expr {-$net}] $injection $compensation]
     set node [measure::read_figures $raw]
 
     lassign [trip_readings $node [llength $trip_levels]] differences levels
