@@ -350,3 +350,16 @@ and the fit stopped there. An ideal current now takes back the branch's
 difference from the node's sink, as the held deck gives it, from cycle 0 on,
 so the node stays near vref in every fitted cycle. With it, the model's codes
 equal the transistors' in 23 of 24 branches of the model_codes row's runs.
+
+37  Pins-swapped fault left the model with no value
+===================================================
+
+The planted fault that swaps branch 3's dump and cal pins was aimed at the
+model's code row. With the node run centred on the branch's difference from
+the copy as the held deck gives it, the fault's dumped steps, which the held
+deck reads at other codes than the node run holds, put the node against a
+clamp, and the model bench stopped without a value, which the sign-off does
+not count as a catch. That fault is now aimed at the calibration's error
+against the copy at typical, which it moves to 16.5%, and a second fault,
+branch 3 wired to branch 2's select, is aimed at the model's code row, where
+it gives a difference of 16 codes.
