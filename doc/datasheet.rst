@@ -12,31 +12,44 @@ always-on side of a low-power sub-GHz radio, where the wake-up receiver, the
 LNA and the baseband filters each take their own bias line.
 
 A weak-inversion beta multiplier with a res_xhigh_po resistor sets the master
-current. A cascoded PMOS mirror copies it into four base sources at 85% of
-nominal, and each branch adds a 5-bit binary array of 1% steps, so a branch
-spans 85% to 116%. Each step is steered by a PMOS pair into the output or into
-a dump, so the supply current does not depend on the code. At power-up the
-sequencer runs a current-mode successive approximation on each branch in turn.
-The branch under test drives a comparison node against one cascoded NMOS copy
-of the master current and a half step, and a StrongARM latch resolves the
-sign. The copy, the latch clock and the reference ladder are switched off once
-calibration is done.
+current. A PMOS mirror copies it into four base sources at 85% of nominal,
+and each branch adds a 5-bit binary array of 1% steps, so a branch spans 85%
+to 116%. At power-up the sequencer runs a current-mode successive
+approximation on each branch in turn. The branch under test drives a
+comparison node against one cascoded NMOS copy of the master current and a
+half step, and a StrongARM latch resolves the sign. The copy, the latch
+clock and the reference ladder are switched off once calibration is done.
+
+Every node of a branch's current path sits a fixed drop under vdd, so that
+supply ripple reaches an output only through the capacitance of a node that
+misses vdd's ripple. The base and the steps that are on sum at a node S,
+which one of two small PMOS cascodes holds: the out cascode to the branch's
+pin, or the cal cascode to the comparison node. Their gates, switched
+between a rail pout and vdd, are the select, so the output needs no
+transmission gate. Each trim unit's steering pair is its cascode: the on
+gate sits at a vdd-referred rail pon and the off gate at vdd, and the unit's
+current goes to S or to a dump, so the supply current does not depend on the
+code. pout comes from a replica that one current defines: an NMOS sink
+feeds a diode-connected copy of the out cascode under a resistor, so S sits
+0.30 to 0.44 V under vdd and the base needs no cascode of its own. pcasc,
+pon and pout are diodes from vdd, decoupled to vdd by capacitors and run
+over vdd-tied well.
 
 The blocks are connected as the following diagram shows.
 
 ::
 
-                pbias, pcasc                          iout0 .. iout3
-    +--------+    +--------------+  base0..3  +--------------+ x4  (0.2 to 1.1 V)
+                pbias                                  iout0 .. iout3
+    +--------+    +--------------+  sum0..3   +--------------+ x4  (0.2 to 1.1 V)
     | master |--->| dist_mirror  |----------->|  trim_array  |------>
-    | start  |    | 4 x 85%, cas |            | 5 bits, sel  |------+ cal bus
+    | start  |    | 4 x 85%      |            | 5 bits, sel  |------+ cal bus
     +--------+    +--------------+            +--------------+      |
-       |  nbias   +--------------+    code, sel      ^              v
-       +--------->| cascode_bias |            +------------+  +--------------+
-       |          +--------------+  ncasc     | sequencer  |<-| compare      |
-       +------------------------------------->|            |  | copy, latch  |
-                                              +------------+  +--------------+
-                                                clk, rst_n, done
+       |  nbias   +--------------+ pon, pout     ^  code, sel       v
+       +--------->| cascode_bias |---------------+  +------------+  +--------------+
+       |          +--------------+  ncasc           | sequencer  |<-| compare      |
+       +------------------------------------------->|            |  | copy, latch  |
+                                                    +------------+  +--------------+
+                                                      clk, rst_n, done
 
 The search with addition-only current comparison follows A. S. C. de Menezes,
 *Ultra-fast analog-to-digital conversion in current, in bipolar technology: a
@@ -72,7 +85,10 @@ The IP's pins are listed in the following table.
      - high once calibration is complete and the outputs are final
 
 The analog top ``olobias_trim`` also has the sequencer's ports, which are
-internal to the IP and listed in the following table.
+internal to the IP and listed in the following table. Every input of the
+analog top is a logic level that swings from vss to vdd, because the trim
+arrays' drivers switch the steering gates between pon and vdd and the select
+gates between pout and vdd.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +102,8 @@ internal to the IP and listed in the following table.
      - trim words, five bits a branch, branch 0 in code0 to code4, LSB first
    * - sel0 to sel3
      - to analog
-     - steers one branch onto the cal bus during its search
+     - high for the branch whose cal cascode is on, so that it drives the
+       comparison node; low for the out cascode, so that it drives its pin
    * - copy_en
      - to analog
      - enables the reference copy, high from reset to the last decision
@@ -136,10 +153,11 @@ The IP is specified over the conditions in the following table.
      - 1.1 V
 
 rst_n must stay low for at least 8 clock periods after the supply is final,
-because the master and its bias lines settle to 0.02% in that time at
-slow_cold with a 10 us ramp. The supply must then stay within its range
-through the calibration. The codes are held after done and are not refreshed
-over temperature.
+so that the start-up has released and the master and its rails have settled
+at reset release: the startup bench finds the master within 1% of its final
+current then, at every corner and both ramps. The supply must stay within
+its range through the calibration. The codes are held after done and are not
+refreshed over temperature.
 
 4  Electrical characteristics
 =============================
@@ -147,12 +165,14 @@ over temperature.
 The rows of the specification and the design's own rows are listed in the
 following table, with the worst figure over the corners and seeds that each
 row names and the typical figure, which is the median over the seeds at
-typical where seeds are drawn. Every figure comes from ``signoff run
-signoff/olobias_trim.toml`` on commit a3fcc8c, and the CI run on a clean
-clone of commit 9dd4c1b gave the same figures. Rows marked extracted are
-simulated with the distribution mirror and the four trim arrays from their
-extracted layouts, and the master, cascode bias, comparison and top from
-their schematics with junction areas and estimated wire loads. signoff prints
+typical where seeds are drawn. Every figure comes from ``signoff run`` of
+each configuration on a clean clone of commit ab36dda, run side by side as
+``make test`` runs them, in which every configuration ended with SIGNOFF
+PASS, and the CI run on a clean clone of commit CI_COMMIT, whose sources are
+those of ab36dda, gave the same figures. Rows marked extracted are simulated
+with the distribution mirror and the four trim arrays from their extracted
+layouts, and the master, cascode bias, comparison and top from their
+schematics with junction areas and estimated wire loads. signoff prints
 these rows as met "on the schematic", because the whole-circuit
 configuration is of kind models. The corners are typical (tt, 1.8 V, 27 C),
 slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C,
@@ -169,48 +189,48 @@ passives low).
      - Source
    * - Output error against the copy, typical
      - at most 1.5%
-     - 0.54%
-     - 0.54%
+     - 0.05%
+     - 0.05%
      - extracted
    * - Output error against the copy, each corner
      - at most 1.5%
-     - 0.60%, fast_hot
-     - 0.54%
+     - 0.47%, slow_cold
+     - 0.05%
      - extracted
    * - Spread of the four outputs, 3 corners by 3 seeds
      - at most 1.5%
-     - 0.63%, slow_cold seed 1
-     - 0.54%
+     - 1.14%, typical seed 3
+     - 0.94%
      - extracted
    * - Spread, ten seeds at typical
      - at most 1.5%
-     - 0.97%, seed 10
-     - 0.58%
+     - 1.14%, seed 3
+     - 0.89%
      - extracted
    * - Spread at 0 and 70 C, codes from 27 C held, ten seeds
      - at most 3%
-     - 1.00%, seed 10
-     - 0.59%
+     - 1.20%, seed 9
+     - 0.88%
      - extracted
    * - Spread before calibration, ten seeds
      - reported
-     - 1.67%, seed 8
-     - 0.99%
+     - 2.21%, seed 1
+     - 1.51%
      - extracted
    * - Least output
      - at least 130 nA
-     - 138.3 nA, slow_cold seed 1
-     - 187.9 nA
+     - 136.5 nA, slow_cold seed 2
+     - 186.3 nA
      - extracted
    * - Greatest output
      - at most 300 nA
-     - 281.8 nA, fast_hot seed 3
-     - 189.0 nA
+     - 280.6 nA, fast_hot seed 3
+     - 188.1 nA
      - extracted
    * - Quiescent current, typical
      - at most 1.2 uA, stretch 0.7 uA
-     - 0.42 uA
-     - 0.42 uA
+     - 0.53 uA
+     - 0.53 uA
      - extracted
    * - Master started at reset release, 10 us and 1 ms ramps
      - 1
@@ -219,8 +239,8 @@ passives low).
      - extracted
    * - Cycles from reset release to done
      - at most 32
-     - 30.73, 1 ms ramp
-     - 30.17
+     - 26.73, 1 ms ramp
+     - 26.17, 10 us ramp
      - extracted
    * - Master loop gain, 1 Hz to 100 MHz
      - at most -3 dB
@@ -229,43 +249,33 @@ passives low).
      - extracted
    * - Output change over supply, codes 0, 15 and 31 held
      - at most 2%
-     - 0.038%, slow_cold
-     - 0.031%
+     - 0.145%, slow_cold
+     - 0.090%
      - extracted
    * - Output change over 0.2 to 1.1 V, codes held
      - at most 1%
-     - 0.031%, slow_cold
-     - 0.022%
-     - extracted
-   * - Output change after done (design row)
-     - at most 0.5%
-     - 0.0087%, slow_cold
-     - 0.0004%
+     - 0.050%, slow_cold
+     - 0.039%
      - extracted
    * - Supply rejection at 100 kHz (stretch)
      - at least 40 dB
-     - -4.8 dB, slow_cold, missed
-     - -2.8 dB
+     - 36.1 dB, slow_cold, missed
+     - 36.6 dB
      - extracted
-   * - Comparison noise over the window, 3 sigma (design stretch row)
-     - at most 0.17 LSB
-     - 0.106 LSB
-     - 0.106 LSB
-     - .noise estimate, extracted
    * - Model codes against transistor codes, 3 corners by 2 seeds
      - at most 1 LSB
-     - 1 LSB
-     - 0 and 1 LSB
+     - 1 LSB, fast_hot seed 1
+     - 0 LSB
      - model
    * - Calibrated spread over 4,000 model draws, 99.865th percentile
      - reported
-     - 1.09%
-     - 0.64% median
+     - 1.12%
+     - 0.63% median
      - model
    * - Spread before calibration over 4,000 model draws, 99.865th percentile
      - reported
-     - 2.45%
-     - 0.97% median
+     - 4.56%
+     - 1.82% median
      - model
    * - Failed checks of the logic bench
      - 0
@@ -292,18 +302,105 @@ passives low).
      - 0.16 ns, fast
      -
      - routed sequencer
+   * - Output change after done (design row)
+     - at most 0.5%
+     - 0.0045%, slow_cold
+     - 0.0027%
+     - extracted
+   * - Half step against branch 0's trim step (design row)
+     - 0.45 to 0.55 LSB
+     - 0.498 LSB at slow_cold, 0.537 LSB at fast_hot
+     - 0.517 LSB
+     - extracted
+   * - Least drop from vdd to a summing node after power-up, supply ramped
+       from 1.62 to 1.98 V, codes 0, 15 and 31 (design row)
+     - at least 200 mV
+     - 304 mV, slow_cold
+     - 345 mV
+     - extracted
+   * - Model codes against transistor codes, nominal run at typical (design
+       row)
+     - at most 1 LSB
+     - 0 LSB
+     - 0 LSB
+     - model
+   * - Runs that end in a low state (design row)
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Comparison noise over the window, 3 sigma (design stretch row)
+     - at most 0.17 LSB
+     - 0.106 LSB
+     - 0.106 LSB
+     - .noise estimate, extracted
+
+The untrimmed spread of the ten seeds reaches 2.21%, short of the aim of 3%
+at the worst seed that the base sizing set; section 7 gives the reason. The
+model's codes equal the transistors' in 27 of the 28 branches of the seven
+model runs (nominal at typical and two seeds at each corner), and the one
+that differs is one code lower.
 
 The following plot shows branch 0's output at codes 0, 15 and 31 over its
 output voltage, and the four outputs at code 15 over the supply, with the
-codes held at typical. It is made by ``make plots`` from a nominal run of
-the hold bench on commit a3fcc8c, with both drawn blocks extracted.
+codes held at typical. Each curve is a slow ramp after a power-up transient.
+It is made by ``make plots`` from a nominal run of the hold bench on commit
+ab36dda, with both drawn blocks extracted.
 
 .. image:: plots/held_outputs.png
 
+The following plot shows the output's ripple current per volt of supply
+ripple over frequency at typical, codes held, beside the current that the
+40 dB stretch goal allows. It is made by ``make plots`` from a nominal run
+of the psrr bench on commit ab36dda, with both drawn blocks extracted. The
+psrr bench also prints how much each rail and summing node misses of vdd's
+ripple at 100 kHz, which is listed in the following table in mV/V.
+
+.. image:: plots/supply_ripple.png
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Node
+     - typical
+     - slow_cold
+     - fast_hot
+     - Schematic, slow_cold
+   * - pbias
+     - 0.37
+     - 0.40
+     - 0.35
+     - 0.22
+   * - pcasc
+     - 13.3
+     - 15.5
+     - 11.4
+     -
+   * - pon
+     - 8.3
+     - 7.9
+     - 8.8
+     - 4.8
+   * - pout
+     - 3.3
+     - 3.2
+     - 3.6
+     - 2.5
+   * - summing node, branches 0 and 3
+     - 8.3
+     - 8.2
+     - 8.8
+     -
+
+pcasc now biases only the master's cascodes and the NMOS cascode feed, so
+its miss does not reach an output directly. The schematic figures are from
+the third attempt of the recorded runs, section 6.
+
 The two drawn blocks have their own configurations, in which the block is
 simulated from its extracted layout and every other block from its
-schematic. Their rows are listed in the following table, from the CI run on
-a clean clone of commit 9dd4c1b.
+schematic. Their rows are listed in the following table, from the same
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -316,22 +413,23 @@ a clean clone of commit 9dd4c1b.
    * - dist_mirror
      - spread, 3 corners by 3 seeds
      - at most 1.5%
-     - 0.69%, slow_cold seed 2
+     - 1.01%, fast_hot seed 3
    * - trim_array
      - spread, 3 corners by 3 seeds
      - at most 1.5%
-     - 0.90%, typical seed 1
+     - 1.07%, fast_hot seed 1
    * - trim_array
      - spread, ten seeds at typical
      - at most 1.5%
-     - 0.90%, typical seed 1
+     - 0.97%, typical seed 4
    * - trim_array
      - error against the copy, each corner
      - at most 1.5%
-     - 0.54%, typical
+     - 0.47%, slow_cold
 
 The recorded runs outside CI widen the mismatch study on transistors, with
-both drawn blocks extracted. Their figures are listed in the following table.
+both drawn blocks extracted, on commit ab36dda. Their figures are listed in
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -342,22 +440,23 @@ both drawn blocks extracted. Their figures are listed in the following table.
      - Untrimmed spread, median and worst
      - Output range
    * - 50 draws at typical (``make mismatch-typical``)
-     - 0.63%, 1.06%
-     - 0.84%, 1.84%
-     - 184.3 to 193.4 nA
+     - 0.70%, 1.17%
+     - 1.73%, 4.06%
+     - 184.8 to 191.6 nA
    * - 16 draws at slow_cold (``make mismatch-corners``)
-     - 0.72%, 0.98%
-     - 1.11%, 1.74%
-     - 135.7 to 142.0 nA
+     - 0.67%, 1.02%
+     - 2.12%, 2.94%
+     - 136.0 to 141.2 nA
    * - 16 draws at fast_hot (``make mismatch-corners``)
-     - 0.68%, 0.95%
-     - 1.05%, 1.63%
-     - 275.0 to 285.7 nA
+     - 0.68%, 1.09%
+     - 1.98%, 2.78%
+     - 276.0 to 284.6 nA
 
-Both ends of the output range keep between 4% and 5% of margin in the worst
-of these draws. The shortest bench of each block was also run at the crossing
-corners (fast and hot at low supply, and passives against transistors), and
-every gating row was met there.
+Every device of the current path keeps a positive margin to saturation at
+every locked corner with the supply at 1.62 and 1.98 V, the outputs at 0.2
+and 1.1 V and the codes at 0 and 31 (``make saturation``, the recorded runs,
+section 7). The least margins are 260 mV for the bases, 90 mV for the unit
+stacks, 84 mV for the steering pairs and 70 mV for the out cascode.
 
 5  Calibration sequence
 =======================
@@ -369,41 +468,65 @@ While clk is high the comparison node integrates the branch current less the
 copy and a half step for 15.26 us, and while clk is low it is held at vref, a
 third of vdd from a switched poly ladder.
 
-After a two-flop reset synchroniser and two wait cycles, each branch takes one
-settling cycle and five decisions, most significant bit first, starting from
-code 16. A trial bit is cleared when cmp is 1, and the half step makes the
+After a two-flop reset synchroniser, the sequencer waits two cycles with
+branch 0 already on the comparison node, so that the copy does not draw its
+whole current through the node's reset from vref. Each branch then takes
+five decisions, most significant bit first, starting from code 16. Its
+summing node stays put when its select moves between the out and the cal
+cascode, so a branch is decided from its first cycle, with no settling
+cycle. A trial bit is cleared when cmp is 1, and the half step makes the
 search round towards the nearest code. Branches hold code 15 until they are
-calibrated. The edge that resolves branch 3's last bit holds the codes, clears
-sel and drops copy_en and the latch enable, so every branch drives its own
-pin. done rises two cycles later, so that a consumer which starts on done
-finds every output at its final value. The copy is switched off at its own
-gate and the NMOS cascode feed stays on, so no drain on pbias or nbias moves
-at that change.
+calibrated. The edge that resolves branch 3's last bit holds the codes,
+clears sel and drops copy_en and the latch enable, so every branch drives
+its own pin. done rises two cycles later, so that a consumer which starts on
+done finds every output at its final value. The copy is switched off at its
+own gate and the NMOS cascode feed stays on, so no drain on pbias or nbias
+moves at that change.
 
 The sequence is shown in the following timing diagram, in which R marks the
-release of rst_n and each number is a rising edge of clk after it. Branches 1
-and 2 follow branch 0's pattern, and decisions are taken at edges 7 to 11 for
-branch 0.
+release of rst_n and each number is a rising edge of clk after it. Branch 0
+is decided at edges 6 to 10, branch 1 at 11 to 15, branch 2 at 16 to 20 and
+branch 3 at 21 to 25.
 
 ::
 
-    edge      R   1   2   3   4   5   6   7   8   9   10  11  12   ... 26  27  28  29  30  31
-    clk       /‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_ ... /‾\_/‾\_/‾\_/‾\_/‾\_/‾\_
-    rst_n     /‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-    sa_clk    _______________‾___‾___‾___‾___‾___‾___‾___‾___‾___‾ ... ___‾___‾___‾____________
-    sel0      ____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______ ... ________________________
-    sel1      ____________________________________________/‾‾‾‾‾‾‾ ... ________________________
-    sel3      ____________________________________________________ ... ‾‾‾‾‾‾‾‾‾‾‾‾\___________
-    copy_en   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾\___________
-    done      ____________________________________________________ ... ____________________/‾‾‾
+    edge      R   1   2   3   4   5   6   7   8   9   10  11  12   ... 24  25  26  27  28
+    clk       /‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_ ... /‾\_/‾\_/‾\_/‾\_/‾\_
+    rst_n     /‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    sa_clk    _______________‾___‾___‾___‾___‾___‾___‾___‾___‾___‾ ... ___‾________________
+    sel0      ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________ ... ____________________
+    sel1      ________________________________________/‾‾‾‾‾‾‾‾‾‾‾ ... ____________________
+    sel3      ____________________________________________________ ... ‾‾‾‾\_______________
+    copy_en   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾\_______________
+    done      ____________________________________________________ ... ____________/‾‾‾‾‾‾‾
 
-done rises 31 rising edges after the release, between 30 and 31 periods
-after it depending on the phase of the release. The following plot shows
-branch 0's search at typical from the nominal cal run of ``make plots`` on
-commit a3fcc8c, with both drawn blocks extracted. The comparison node and
-vref are above, and the latch clock, cmp and sel0 below.
+done rises 27 rising edges after the release, between 26.2 and 26.7
+periods after it depending on the phase of the release, against the
+specification's 32. The following plot shows branch 0's wait and search at
+typical from the nominal cal run of ``make plots`` on commit ab36dda, with
+both drawn blocks extracted. The comparison node and vref are above, and
+the latch clock, cmp and sel0 below.
 
 .. image:: plots/calibration_transient.png
+
+``make cal`` runs the same calibration and prints the following table, here
+from the sign-off run's nominal cal run at typical (``tclsh scripts/cal_table.tcl``
+on its results). Before is the outputs at code 15 during the wait, and after
+is the outputs after done. With no mismatch drawn the four branches agree.
+
+::
+
+    branch   code  before (nA)   after (nA)      error (%)
+    0          15       187.75       187.89          -0.05
+    1          15       187.75       187.89          -0.05
+    2          15       187.75       187.89          -0.05
+    3          15       187.75       187.89          -0.05
+
+    copy                    187.97 nA
+    spread before             0.00 %
+    spread after              0.00 %
+    worst error               0.05 %
+    done after               26.17 cycles
 
 6  Quiescent current
 ====================
@@ -411,7 +534,7 @@ vref are above, and the latch clock, cmp and sel0 below.
 The quiescent current is taken in the last two cycles of the cal run, after
 done, with the copy, the latch and the sequencer idle. It excludes the
 delivered outputs and includes the dumped trim current. Its parts are
-estimated in the following table.
+estimated from the cells' ratios in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -420,65 +543,113 @@ estimated in the following table.
    * - Part
      - Typical, code 15
      - Code 0
-   * - master, two branches of 95 nA
-     - 190 nA
-     - 190 nA
-   * - PMOS cascode bias
-     - 24 nA
-     - 24 nA
-   * - start-up branch after start
-     - 5 nA
-     - 5 nA
-   * - dumped trim current, 4 x 1.9 nA x (31 - code)
-     - 122 nA
-     - 236 nA
+   * - master, two branches of 94 nA
+     - 188 nA
+     - 188 nA
+   * - out cascode replica, a copy of MN1's current
+     - 94 nA
+     - 94 nA
    * - NMOS cascode feed, left on after done
-     - 95 nA
-     - 95 nA
+     - 87 nA
+     - 87 nA
+   * - pon's diode
+     - 24 nA
+     - 24 nA
+   * - PMOS cascode bias
+     - 19 nA
+     - 19 nA
+   * - start-up sense copies
+     - 9 nA
+     - 9 nA
+   * - dumped trim current, 4 x 1.92 nA x (31 - code)
+     - 123 nA
+     - 238 nA
    * - copy, half step, vref and latch
      - 0, gated
      - 0, gated
    * - total
-     - 436 nA
-     - 550 nA
+     - 544 nA
+     - 659 nA
 
-The cal run measured 0.42 uA at typical, against the specification's 1.2 uA
-and the stretch goal of 0.7 uA. The crossing-corner run of the recorded runs
-gave 0.31 uA at slow_cold and 0.65 uA at fast, hot and low supply with
-passives low. The sequencer's leakage is not in these figures, because the
-sequencer runs in Icarus through d_cosim.
+The cal run measured 0.53 uA at typical, against the specification's 1.2 uA
+and the stretch goal of 0.7 uA, which the specification sets at typical.
+The nominal runs of the recorded runs gave 0.37 uA at slow_cold and 0.83 uA
+at fast_hot, where the master current and the dumped steps are larger. The
+out cascode replica, pon's diode and the
+start-up's sense are new in this revision and add about 0.12 uA. The
+sequencer's leakage is not in these figures, because the sequencer runs in
+Icarus through d_cosim.
 
 7  Device sizes
 ===============
 
-Every PMOS mirror device is built from one W=2 L=2 finger, so every ratio
-stays in one model bin. The main sizes are listed in the following table, and
-their current sigmas in section 9.
+The main sizes are listed in the following table, and the current sigmas
+that the model draws in section 9.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 34 30 36
 
    * - Device
      - Size
+     - Reason
    * - base, a branch
-     - 104 fingers, 416 um2
+     - 49 fingers of W=2 L=1.2, 118 um2
+     - the shortest finger whose ratio to the unit stays in the trim range
+       over the corners (base sizing)
    * - trim unit
-     - 4-by-4 composite, 64 um2
+     - 4-by-4 composite of W=2 L=2, 64 um2
+     - one finger's current with a carry step of 0.12 LSB sigma
    * - trim bit k
      - four series devices of 4 x 2^k fingers
+     - series positions strapped across the bit's strings
+   * - steering pair, bit k
+     - 2^k fingers of W=0.42 L=0.5 on each side
+     - the unit's cascode, one finger a unit so that every tail sits at
+       the same drop
+   * - out and cal cascodes
+     - W=0.42 L=0.5 each, in the vdd well
+     - every fF from the pin to a vdd-following node passes ripple
+   * - out cascode replica
+     - W=0.42 L=0.5 diode under 1,800 squares of res_xhigh_po, fed 94 nA
+     - sets S 0.30 to 0.44 V under vdd, rising with temperature as the
+       bases' saturation need does
+   * - pon diode
+     - W=0.42 L=1, fed 24 nA
+     - puts the tails 0.15 to 0.2 V under vdd
+   * - rail decoupling
+     - 30 x 30 um MIM on pon and on pout over each trim array, bottom plate
+       on vdd; a W=10 L=10 PMOS capacitor on pcasc
+     - a rail that misses vdd's ripple by d passes j w C d from every node
+       that it biases
    * - master PMOS sides
      - 2-by-2 composites, 864 um2 each
+     - 0.40% of common error
+   * - master cascodes
+     - W=8 L=0.5
+     - small drain junctions in the vdd well, mirror drains 0.11 to 0.2 V
+       under vdd
    * - master NMOS pair, MN1 and MN2
      - 128 and 512 um2
+     - 0.33 mV of offset against n UT ln K
    * - copy
      - two replicas of MN2 and its resistor, 1,024 um2
+     - carries the resistor leg's current, which every branch follows
+   * - half step
+     - seven W=7 L=15 in series on the copy's source, 735 um2
+     - degenerated as the copy is, so it follows it over the corners
 
-A lone finger carries about 20% less than a unit composite of the same W/L in
-the kit's model, so 85 units take 104 lone fingers and each master side is 54
-units. The copy carries the resistor leg's current, which pbias and so every
-branch follows, and the degeneration divides its own offset by 1 + ln K. Over
-the 50 transistor draws of the recorded runs the copy has a sigma of 0.65%.
+A branch has 2,117 um2 of PMOS gate, against 2,538 um2 in the revision
+before, whose base was 416 um2 with a 104 um2 cascode. The held-code spread
+would allow a base of 5 um2 in the model, and the trim range 20 um2 at the
+corner shift of an L=1.2 finger. The base carries about 85 units, so its
+gate area is about 85 L squared whatever its width, and a shorter finger
+moves against the units by more over the corners than the range holds
+(-20% and +25% at L=0.5). L=1.2, with -8% and +6%, is the shortest length
+that the base sizing's sweep shows in range, which sets 118 um2. The
+resulting codes are 18, 15 and 12 at slow_cold, typical and fast_hot in
+nominal runs. A base this large leaves the untrimmed spread under the aim of
+3%.
 
 8  Area and layout
 ==================
@@ -497,31 +668,36 @@ following table.
      - Area
      - Matching or flow
    * - dist_mirror
-     - 115.9 x 132.0 um
-     - 15,299 um2
-     - 13 rows of 32 fingers in ABCD DCBA order, relabelled from row to row,
-       so every base visits every column and all four centroids sit on the
-       array centre, with dummy fingers at the row ends
+     - 51.7 x 20.8 um
+     - 1,074.5 um2, 44% gate density
+     - pairs of fingers placed so that every base's first moments in x and
+       y vanish about the array centre, with dummy fingers at the row ends
+       and drain-tied dummies beside each base's lone finger
    * - trim_array, one of four
-     - 165.0 x 59.9 um
-     - 9,883 um2
-     - 8 rows of 8 slots, each slot two 4-finger strings back to back, on a
+     - 81.0 x 57.4 um
+     - 4,648.6 um2, 43% gate density
+     - rows of slots, each slot two strings back to back, on a
        point-symmetric plan, so every series position of every bit has its
-       centroid on the array centre, with dummy rows and slots
+       centroid on the array centre, with dummy rows; the pon and pout MIM
+       plates over the stacks, bottom plate on vdd
    * - sequencer
      - 65.3 x 65.3 um
      - 4,264 um2
-     - 42 flip-flops and 265 cells (2,069 um2) after synthesis, 66% utilisation after routing, no router violation
+     - 42 flip-flops and 265 cells (2,069 um2) after synthesis, 66%
+       utilisation after routing, no router violation
 
-The master, cascode bias and comparison blocks are not drawn, and the top is
-not assembled, so the IP has no total area yet. The drawn blocks and the four
-trim arrays cover 54,831 um2. Both drawn blocks pass the kit's KLayout DRC deck
-and Magic's full rules with no error, and netgen matches them to their
-schematics. Magic extracts every finger as its own device, which made a
-calibration about four times slower for the mirror alone, so the blocks are
-simulated from their extraction with parallel fingers of the same nets,
-length and width merged and every extracted capacitor kept. The layouts are
-shown in the following pictures, the mirror first.
+The mirror and the four trim arrays cover 19,669 um2, against 54,831 um2 in
+the revision before (15,299 um2 for the mirror and 9,883 um2 for each
+array). A static mirror that met 1.5% without trim would need 1,660 to
+3,500 um2 of gate a base (the README's sizing table), about 15,200 to
+32,000 um2 drawn at this mirror's density. The master, cascode bias and
+comparison blocks are not drawn, and the top is not assembled, so the IP has
+no total area yet. Both drawn blocks pass the kit's KLayout DRC deck and
+Magic's full rules with no error, and netgen matches them to their
+schematics. The blocks are simulated from their extraction with parallel
+fingers of the same nets, length and width merged and every extracted
+capacitor kept. The layouts are shown in the following pictures, the mirror
+first, made by ``make pictures`` from the GDS that ``make layout`` draws.
 
 .. image:: plots/dist_mirror_layout.png
 
@@ -539,11 +715,10 @@ selected, to the comparison node. The node obeys
 
     C dv/dt = I_branch - (I_copy + I_half + I_leak)
 
-while the latch clock is low and the copy is on, is held at vref otherwise,
-and is bounded by the clamps of the comparison block. cmp is the sign of
-v - vref on the rising edge of sa_clk. The node capacitance (130 fF, the
-design figure) and the latch offset (zero) are not fitted, because a
-decision depends on the capacitance only through the offset.
+while the latch clock is low and the copy is on, and is bounded by the
+clamps of the comparison block. At each reset it is set to vref, less the
+droop that the net current gives across the ladder, plus the reset's charge
+over C. cmp is the sign of v - vref - V_offset on the rising edge of sa_clk.
 
 The model bench takes its figures from the transistors at the same corner
 and seed. It first calibrates the top, as the cal bench does, then runs a
@@ -551,9 +726,14 @@ held deck of the same top and harness, with every branch at codes 0, 1, 2,
 4, 8, 16 and 31 in turn, the copy on and the comparison node held at vref.
 The differences of the held outputs give each branch's base and its five
 steps, and the device currents give the copy, the half step and the leakage
-at the node. The model then runs a calibration with those figures and its
-codes are compared with the transistors'. The fitted figures of the nominal
-run at typical are listed in the following table.
+at the node. A short run of the comparison node then gives the latch offset
+(the node is stepped through vref while the latch is strobed), the node's
+capacitance (from an added current), the ladder's resistance and the
+reset's charge, with branch 0 at its calibrated code and an ideal current
+that takes back its difference from the copy. The model then runs a
+calibration with those figures, and its codes are compared with the
+transistors'. The fitted figures of the nominal run at typical are listed
+in the following table, from the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -563,28 +743,43 @@ run at typical are listed in the following table.
      - Value
      - In trim steps
    * - base, each branch
-     - 160.57 nA
-     - 83.9
+     - 158.99 nA
+     - 82.8
    * - steps, bit 0 to bit 4
-     - 1.915, 3.836, 7.682, 15.416, 30.860 nA
-     - 1.00 to 16.12
+     - 1.921, 3.858, 7.724, 15.450, 30.912 nA
+     - 1.00 to 16.09
    * - copy
-     - 188.56 nA
-     - 98.5
+     - 187.98 nA
+     - 97.9
    * - half step
-     - 0.719 nA
-     - 0.38
+     - 0.991 nA
+     - 0.52
    * - leakage at the node
-     - 6.6 pA
-     - 0.003
+     - 1.8 pA
+     - 0.001
    * - vref
      - 0.598 V
      -
+   * - node capacitance
+     - 164 fF
+     -
+   * - latch offset
+     - -2.29 mV
+     -
+   * - reset charge
+     - 0.18 fC, a step of 1.09 mV
+     -
+   * - ladder resistance
+     - 561 kOhm
+     -
 
-The model's currents at the transistors' codes reproduce the calibrated
-outputs within 0.025% in every run, against the bench's own bound of 0.1%.
-The codes of the model and of the transistors are compared in the following
-table, from the seven model runs of the sign-off run named in section 4.
+The latch offset is -2.29 mV at typical, 6.42 mV at slow_cold seed 1 and
+8.63 mV at fast_hot seed 1, and a node ramp of 0.18 V over the window is one
+step at typical, so the offset moves a decision by up to about 0.05 of a
+step. The model's currents at the transistors' codes reproduce the
+calibrated outputs within 0.03% in every run, against the bench's own bound
+of 0.1%. The codes of the model and of the transistors are compared in the
+following table, from the seven model runs of the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -594,53 +789,52 @@ table, from the seven model runs of the sign-off run named in section 4.
      - Transistor codes
      - Model codes
      - Error
-     - Consistency
+     - Equal
    * - typical, nominal
-     - 14 14 14 14
-     - 14 14 14 14
-     - 0
-     - 0.024%
-   * - typical seed 1
-     - 15 15 15 16
      - 15 15 15 15
-     - 1
-     - 0.023%
+     - 15 15 15 15
+     - 0
+     - 4
+   * - typical seed 1
+     - 16 16 14 17
+     - 16 16 14 17
+     - 0
+     - 4
    * - typical seed 2
-     - 15 15 14 14
-     - 15 15 14 14
+     - 16 16 15 17
+     - 16 16 15 17
      - 0
-     - 0.025%
+     - 4
    * - slow_cold seed 1
-     - 16 16 16 17
-     - 16 15 15 16
-     - 1
-     - 0.003%
-   * - slow_cold seed 2
-     - 16 16 15 15
-     - 16 15 14 14
-     - 1
-     - 0.007%
-   * - fast_hot seed 1
-     - 14 14 14 15
-     - 14 14 14 14
-     - 1
-     - 0.004%
-   * - fast_hot seed 2
-     - 14 14 13 13
-     - 14 14 13 13
+     - 19 18 17 19
+     - 19 18 17 19
      - 0
-     - 0.007%
+     - 4
+   * - slow_cold seed 2
+     - 18 18 18 19
+     - 18 18 18 19
+     - 0
+     - 4
+   * - fast_hot seed 1
+     - 13 12 11 14
+     - 13 12 11 13
+     - 1
+     - 3
+   * - fast_hot seed 2
+     - 12 13 12 14
+     - 12 13 12 14
+     - 0
+     - 4
 
-Every code that differs is one below the transistors' code, 8 of the 28
-branches, 6 of them at slow_cold. The transistors therefore decide as if the
-threshold were a fraction of a step lower than the copy and the half step,
-and the latch offset, the charge of the node's reset and the settling of the
-cal bus, none of which is fitted, are the likely causes.
+27 of the 28 branches agree exactly, against 20 of 28 in the revision
+before, whose model had no latch offset and no reset charge.
 
 For the mismatch study the model draws every device's error from the kit's
 matching coefficients at its area (5.856 mV um for pfet_01v8, 3.356 mV um for
 nfet_01v8, 4.64% um for res_xhigh_po), with the gm/Id that the held deck reads
-at the corner. The resulting current sigmas at typical are listed in the
+at the corner. A threshold-set error in weak inversion is dVT / (n UT), so
+with the codes held from 27 C every drawn error is scaled by 300.15 K / T at
+0 C and 70 C. The resulting current sigmas at typical are listed in the
 following table.
 
 .. list-table::
@@ -651,8 +845,8 @@ following table.
      - Gate area
      - Current sigma
    * - base, a branch
-     - 416 um2
-     - 0.58%
+     - 118 um2
+     - 1.08%
    * - trim unit, 4-by-4 composite
      - 64 um2
      - 1.47%
@@ -662,44 +856,46 @@ following table.
    * - copy, against MN2, with the resistor
      - 1,024 and 512 um2
      - 0.37%
-   * - half step
-     - 4 x 14 um2 in series
-     - 1.12%
+   * - half step, seven in series
+     - 735 um2
+     - 0.31%
 
-The carry from code 15 to code 16 then has a step sigma of about 0.08 LSB.
-4,000 draws take about 4 s. Their spreads are compared with the 50 transistor
-draws of the recorded runs, at typical from another seed base, in the
-following table.
+4,000 draws take about 4 s. The model's figures at typical over 4,000 draws
+are listed in the following table as the 99.865th percentile with the
+median, beside the ten locked seeds on transistors.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 40 20 20 20
 
    * - Spread
+     - Model, 99.865th percentile
      - Model, median
-     - Transistors, median
-     - Model, 90th percentile
-     - Transistors, 90th percentile
-   * - calibrated
-     - 0.64%
+     - Transistors, ten seeds, worst and median
+   * - calibrated at 27 C
+     - 1.12%
      - 0.63%
-     - 0.89%
-     - 0.86%
+     - 1.14%, 0.89%
    * - before calibration
-     - 0.97%
-     - 0.84%
-     - 1.61%
-     - 1.58%
+     - 4.56%
+     - 1.82%
+     - 2.21%, 1.51%
+   * - codes held, 0 C
+     - 1.30%
+     - 0.66%
+     - 1.20%, 0.88% (both temperatures)
+   * - codes held, 70 C
+     - 1.31%
+     - 0.66%
+     -
 
-The model's worst calibrated spread over 4,000 draws is 1.13%, and its
-99.865th percentile is 1.09%, so every draw meets the specification's 1.5%
-(a predicted yield of 100%). Its 99.865th percentile before calibration is
-2.45%. The worst of the 50 transistor draws, 1.06% calibrated and 1.84%
-untrimmed, lie at the model's 99.8th and 96th percentiles. The following plot
-shows the model's draws and the transistor draws, calibrated against
-untrimmed spread. The model's draws are those of the nominal model run of
-``make plots`` on commit a3fcc8c, and the transistor draws are those of
-``make mismatch-typical`` on the same commit.
+Every one of the 4,000 draws meets the specification's 1.5% after
+calibration (a predicted yield of 100%), and no draw ends a branch at code 0
+or 31. The base sizing document gives the model's sweep of base area against
+both spreads. The following plot shows the model's draws and the transistor
+draws, calibrated against untrimmed spread. The model's draws are those of
+the nominal model run of ``make plots`` on commit ab36dda, and the
+transistor draws are those of ``make mismatch-typical`` on the same commit.
 
 .. image:: plots/mismatch_spread.png
 
@@ -710,17 +906,18 @@ ngspice devices are silent in transient and ngspice has no periodic noise
 analysis, so the comparison noise is an estimate. The noise bench runs
 .noise on the net current into the comparison node at the calibration's
 operating point, with the master included, and weights it by the 15.26 us
-integration window. At typical it gives 0.106 LSB at 3 sigma, against the 0.17 LSB that the spread budget allows. The copy follows MN1, which carries MP1's
-current, while a branch follows MP2's gate, so the difference holds twice the
-noise of MP1 and MN1. Noise of MP2, MN2, MN4 and the resistor moves both sides
-alike and cancels.
+integration window. At typical it gives 0.106 LSB at 3 sigma, against the
+0.17 LSB that the spread budget allows. The copy follows MN1, which carries
+MP1's current, while a branch follows MP2's gate, so the difference holds
+twice the noise of MP1 and MN1. Noise of MP2, MN2, MN4 and the resistor moves
+both sides alike and cancels.
 
 11  Benches
 ===========
 
 Every deck is a plain ngspice deck and holds the same top and harness, with
 the IP first, so that one seed draws the same mismatch in every deck. The
-harness drives the IP through kit buffer cells on their own supply, either
+harness drives the IP through kit inverters on their own supply, either
 from the sequencer in d_cosim or from static levels. The benches are listed
 in the following table.
 
@@ -733,17 +930,28 @@ in the following table.
      - Figures
    * - cal
      - 10 us supply ramp, reset at 8 periods, whole calibration, outputs into
-       0.6 V
+       0.6 V, ending two cycles after done
      - error_pct, spread_pct, pretrim_spread_pct, iout_min_na, iout_max_na,
        iq_ua, ready_error_pct
    * - startup
      - the cal deck at ramps of 10 us and 1 ms
      - master_ok, done_cycles
    * - hold
-     - codes 0, 15 and 31 held, supply and output voltage swept
-     - supply_pct, compliance_pct
+     - codes 0, 15 and 31 held; after a power-up transient, slow ramps of
+       the supply and of the output voltage
+     - supply_pct, compliance_pct, sum_drop_min_mv
+   * - states
+     - fine .dc sweeps of vdd from 1.62 to 1.98 V at codes 0 and 31, a 30 ms
+       transient from every low point found, a 10 ms supply ramp and six
+       supply dips
+     - low_states
+   * - half_step
+     - codes held, copy on, the half-step sink's current against branch 0's
+       bit 0
+     - half_step_lsb
    * - psrr
-     - codes held, .ac on vdd at 100 kHz
+     - codes held, .ac on vdd, with each rail's and summing node's miss of
+       vdd's ripple at 100 kHz
      - psrr_db
    * - loop
      - a second top with its master opened at MN2's gate, idle and
@@ -756,15 +964,20 @@ in the following table.
      - calibrates at 27 C and holds the codes at 0 and 70 C
      - spread_pct, consistency_pct
    * - model
-     - fits the model from held codes, compares codes, runs the draws
-     - code_error_lsb, consistency_pct, mc_spread_pct,
-       mc_pretrim_spread_pct, mc_yield_pct
+     - fits the model from held codes and a node run, compares codes, runs
+       the draws
+     - code_error_lsb, code_exact, consistency_pct, mc_spread_pct,
+       mc_pretrim_spread_pct, mc_yield_pct, held-code spreads
    * - logic
      - Icarus bench of the sequencer around the model, and the reset test
      - failures, unknown_outputs
    * - flow
      - the sequencer through OpenROAD, slow and fast corners, 5% derate
      - route_violations, setup_slack_ns, hold_slack_ns
+   * - saturation
+     - recorded runs only: power-up transients at the supply, output and
+       code extremes, each device's margin to saturation
+     - margins in mV
 
 ready_error_pct is the worst change of any output from the done edge to the
 end of the run, against its final value. ngspice drops the temperature
@@ -772,36 +985,43 @@ coefficient of res_xhigh_po, so every corner carries rtemp, R(T)/R(25 C) from
 the kit's tc1 and tc2, which scales the resistor's length. The drift bench
 computes it for 0 and 70 C and fails when the codes held at 27 C miss the
 calibrated currents by more than 0.1%. The benches use Gear integration, a
-charge tolerance of 1e-16 C and a 1 TOhm shunt from every node to ground.
+charge tolerance of 1e-16 C, a relative tolerance of 2e-3, KLU, and a 1 TOhm
+shunt from every node to ground. The hold bench takes every figure from slow
+ramps after a power-up transient, so that a DC solution off the operating
+point can neither set nor hide its figures.
 
 12  Limitations
 ===============
 
 The following limitations remain in this revision.
 
-- Supply rejection at 100 kHz is -4.8 dB at slow_cold against the 40 dB
-  stretch goal. The ripple reaches the outputs as capacitive current from
-  vdd through the drain junctions of PMOS devices in n-wells on vdd, and 40 dB
-  needs less than about 1.6 fF from vdd to an output. Three mends were
-  measured and none was taken (the recorded runs, section 5). A consumer
-  that needs rejection at 100 kHz must filter the IP's supply.
-- The half step is 0.38 of a trim step rather than 0.5, so the search rounds
-  at 0.38 of a step and a calibrated output lies between 0.62 of a step below
-  and 0.38 above the copy. The error against the copy includes this.
+- Supply rejection at 100 kHz is 36.1 dB at slow_cold against the 40 dB
+  stretch goal, with both drawn blocks extracted (39.9 dB on the schematic).
+  The drawn mirror puts 2.5 fF of pbias poly over the substrate near its
+  well edge, and pon misses vdd's ripple by 7.9 mV/V on the extracted trim
+  array, both beyond the budget of 0.3 fF of ripple-following capacitance a
+  node. Three attempts are recorded (the recorded runs, section 6).
+- The untrimmed spread reaches 2.21% at the worst of the ten locked seeds,
+  short of the aim of 3%, because the trim range sets the base at 118 um2
+  (section 7). Over the 50 draws of the recorded runs it reaches 4.06%, and
+  3 of the 50 exceed 3%.
+- At fast_hot's process and temperature with the supply at 1.62 V and an
+  output at 1.1 V, a crossing of the specification's ranges rather than a
+  locked corner, the out cascode is 14 mV short of saturation (the recorded
+  runs, section 7).
+- Toggling a branch's MSB moves the comparison node by about 40 mV at the
+  end of the window at typical, about a fifth of a step, from the charge
+  that the steering drivers put on pon. The model leaves it out; the nominal
+  runs' codes agree exactly all the same.
 - The codes are found once at power-up and held. Over 0 to 70 C with the
-  codes from 27 C, the spread stays within 1.0% in the ten seeds at typical.
+  codes from 27 C, the spread stays within 1.20% in the ten seeds at
+  typical.
 - The master, cascode bias and comparison block are not drawn, and the top
   is not assembled. Their parasitics are estimates, and the IP has no total
   area yet.
-- Where the model's codes differ from the transistors', they are one code
-  lower (section 9). The latch offset, the charge of the node's reset and the
-  settling of the cal bus are not in the model.
 - The comparison noise is a .noise estimate at a held operating point,
   because ngspice devices are silent in transient.
 - The loop bench holds its own copy of the top's netlist with the master
   opened at MN2's gate, which must be changed with the top.
-- A replica base source placed in the model's held deck once moved one
-  draw's held outputs by 0.65%, all four alike, for a cause that was not
-  found. The held deck now holds no device outside the IP and the harness.
 - The quiescent current leaves out the sequencer's leakage, because the
   sequencer is simulated in Icarus.

@@ -328,7 +328,7 @@ built yet.
        note 27) and the master's cascodes are small (note 28). The psrr bench
        prints each rail's and summing node's miss in mV/V.
      - psrr_stretch, printed and listed in signoff/pending with its three
-       recorded attempts (39.9 dB at slow_cold on the schematic, 36.2 dB
+       recorded attempts (39.9 dB at slow_cold on the schematic, 36.1 dB
        extracted)
    * - W4
      - 146 of 150 CPU-minutes were already spent before the new blocks.
@@ -343,7 +343,7 @@ built yet.
      - serious
      - One current defines the replica: 96 nA from a sink on nbias through a
        copy of the out cascode under 1,800 squares of res_xhigh_po, which
-       sets the summing nodes 0.30 to 0.42 V under vdd.
+       sets the summing nodes 0.30 to 0.44 V under vdd.
      - headroom, a row of the design's own at 200 mV (hold bench); the
        fault replica_drop_bypassed; the saturation margins of the recorded
        runs

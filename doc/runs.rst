@@ -7,14 +7,66 @@ olobias-trim recorded runs
 
 These runs are too long for CI and are made by make targets. Each section
 gives the command, the netlists that it simulated and the result, misses
-included. The seed bases differ from the ones that CI draws. Sections 2 to 5
-were made on the revision before the vdd-referred output stage, and
-sections 6 and 7 on the present one.
+included. The seed bases differ from the ones that CI draws. The first
+parts of sections 2 and 3 and sections 6 and 7 were made on the present
+revision, with the vdd-referred output stage. The second parts of sections
+2 and 3 and sections 4 and 5 were made on the revision before it, and were
+not run again.
 
 2  Mismatch at typical, 50 draws
 ================================
 
-The run was made with ``make mismatch-typical`` on commit 275235b, that is
+The run was made with ``make mismatch-typical JOBS=8`` on commit ab36dda, the
+present revision, that is ``signoff sim signoff/olobias_trim.toml cal
+--corner typical --samples 50 --seed 7``, with both drawn blocks extracted
+(samples 70001 to 70050). The spread of the four outputs and the output
+range are summarised in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Median
+     - Mean
+     - 90th percentile
+     - Worst
+   * - Calibrated spread
+     - 0.21%
+     - 0.70%
+     - 0.69%
+     - 1.01%
+     - 1.17%
+   * - Untrimmed spread
+     - 0.19%
+     - 1.73%
+     - 1.85%
+     - 2.93%
+     - 4.06%
+   * - Output, least of the four
+     - 184.8 nA
+     - 187.5 nA
+     - 187.5 nA
+     -
+     -
+   * - Output, greatest of the four
+     -
+     - 188.8 nA
+     - 188.8 nA
+     - 191.0 nA
+     - 191.6 nA
+
+The worst calibrated spread, 1.17% (sample 70013), meets the specification's
+1.5%. The calibrated spreads fall into 0.2% bins as follows: 4 from 0.2% to
+0.4%, 13 from 0.4% to 0.6%, 22 from 0.6% to 0.8%, 5 from 0.8% to 1.0% and 6
+above 1.0%. Calibration lowered the spread in 45 of the 50 draws. The
+untrimmed spread exceeds 3% in 3 of the 50 draws (4.06%, 3.38% and 3.22%),
+with the bases at 118 um2, against at most 1.84% with the revision before's
+416 um2. The model's 4,000 draws at typical put the untrimmed median at
+1.82% and the calibrated median at 0.63%.
+
+The rest of this section is the run of the revision before. It was made
+with ``make mismatch-typical`` on commit 275235b, that is
 ``signoff sim signoff/olobias_trim.toml cal --corner typical --samples 50
 --seed 7``, with both drawn blocks extracted (samples 70001 to 70050). The
 spread of the four outputs and the output range are summarised in the
@@ -74,7 +126,39 @@ spread of 1.03% and an untrimmed spread of 0.25% to 1.74%.
 3  Mismatch at slow_cold and fast_hot, 16 draws
 ===============================================
 
-The run was made with ``make mismatch-corners`` on commit 275235b, that is
+The run was made with ``make mismatch-corners JOBS=8`` on commit ab36dda,
+the present revision, that is ``signoff sim signoff/olobias_trim.toml cal
+--corner slow_cold,fast_hot --samples 16 --seed 11``, with both drawn blocks
+extracted (samples 110001 to 110016). Its results are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot
+   * - Calibrated spread, median and worst
+     - 0.67%, 1.02%
+     - 0.68%, 1.09%
+   * - Untrimmed spread, median and worst
+     - 2.12%, 2.94%
+     - 1.98%, 2.78%
+   * - Least output
+     - 136.0 nA (4.6% above 130 nA)
+     - 276.0 nA
+   * - Greatest output
+     - 141.2 nA
+     - 284.6 nA (5.1% below 300 nA)
+   * - Error against the copy, nominal run
+     - 0.47%
+     - 0.10%
+   * - Quiescent current, nominal run
+     - 0.37 uA
+     - 0.83 uA
+
+The rest of this section is the run of the revision before. It was made
+with ``make mismatch-corners`` on commit 275235b, that is
 ``signoff sim signoff/olobias_trim.toml cal --corner slow_cold,fast_hot
 --samples 16 --seed 11``, with both drawn blocks extracted (samples 110001 to
 110016). Its results are listed in the following table.
@@ -223,7 +307,7 @@ about 25 dB more than that filter gives, which takes a corner 18 times lower,
 about 720 pF at 100 kOhm, or a regulator of its own for the IP.
 
 6  Supply rejection of the output stage
-======================================
+=======================================
 
 The output stage holds every node of the current path a fixed drop under
 vdd, so supply ripple reaches an output only through capacitance from a node
@@ -284,8 +368,9 @@ density.
 fast_hot with the schematics of every block (``signoff sim
 benches/crossings.toml saturation --schematic``), on commit 363c424. Each case
 powers up the IP with the supply at 1.62 or 1.98 V, the outputs at 0.2 or
-1.1 V and every code at 0 or 31, and reads each listed device's |vds| less
-the model's |vdsat| at the end. The least margin of each device over the
+1.1 V and every code at 0 or 31, and reads each listed device's drain to
+source voltage less the model's saturation voltage, both as magnitudes, at
+the end. The least margin of each device over the
 eight cases is listed in the following table, in mV.
 
 .. list-table::
