@@ -168,7 +168,7 @@ row names and the typical figure, which is the median over the seeds at
 typical where seeds are drawn. Every figure comes from ``signoff run`` of
 each configuration on a clean clone of commit ab36dda, run side by side as
 ``make test`` runs them, in which every configuration ended with SIGNOFF
-PASS, and the CI run on a clean clone of commit CI_COMMIT, whose sources are
+PASS, and the CI run on a clean clone of commit b269a42, whose sources are
 those of ab36dda, gave the same figures. Rows marked extracted are simulated
 with the distribution mirror and the four trim arrays from their extracted
 layouts, and the master, cascode bias, comparison and top from their
