@@ -319,7 +319,8 @@ proc node_run {held figures code} {
     set sink [measure::need $held node_sink]
     set code3 [expr {$code ^ 16}]
 
-    # the added current moves the node back towards vref
+    # The centring current takes back the branch's net current, and the
+    # injection has the opposite sign to that net current.
     set net [expr {[model_amps $figures 0 $code] - $sink}]
     set injection [expr {$net > 0 ? -$node_injection : $node_injection}]
     set compensation [expr {[model_amps $figures 0 $code] - [model_amps $figures 0 $code3]}]
