@@ -64,13 +64,17 @@ save i(vvdd) i(vout0) i(vout1) i(vout2) i(vout3) done
 + @m.xdut.xcompare.xcopy_casc.msky130_fd_pr__nfet_01v8[id]
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
-+ xdut.cal xdut.xcompare.vref sa_clk cmp sel0
++ xdut.cal xdut.xcompare.vref xdut.xcompare.reset sa_clk cmp sel0 sel1 sel2 sel3
++ xdut.pon xdut.pout xdut.pcasc
 tran 100n $&finish 0 1u uic
 
-* The comparison node and the decisions, for the datasheet's transient plot
+* The comparison node, its reset, the decisions and the trial codes, for the
+* trial charge and the datasheet's transient plot
 set wr_singlescale
 set wr_vecnames
-wrdata cal_wave v(xdut.cal) v(xdut.xcompare.vref) sa_clk cmp sel0
+wrdata cal_wave v(xdut.cal) v(xdut.xcompare.vref) v(xdut.xcompare.reset) sa_clk cmp
++ sel0 sel1 sel2 sel3 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 
 * ----------------------------------------------------------------------------
 * Events
@@ -130,6 +134,17 @@ meas tran copy avg i_copy from=$&copy_from to=$&copy_to
 meas tran master_release find i_master at=$&release
 meas tran master_end avg i_master from=$&post_from to=$&post_to
 
+* Rails at branch 0's first evaluation, half a period after its MSB trial is
+* set, against their final values
+meas tran t_first_trial when v(code4)=$&half rise=1
+let first_eval = t_first_trial + period/2
+meas tran pon_first find v(xdut.pon) at=$&first_eval
+meas tran pout_first find v(xdut.pout) at=$&first_eval
+meas tran pcasc_first find v(xdut.pcasc) at=$&first_eval
+meas tran pon_end avg v(xdut.pon) from=$&post_from to=$&post_to
+meas tran pout_end avg v(xdut.pout) from=$&post_from to=$&post_to
+meas tran pcasc_end avg v(xdut.pcasc) from=$&post_from to=$&post_to
+
 * ----------------------------------------------------------------------------
 * Final codes
 * ----------------------------------------------------------------------------
@@ -139,6 +154,7 @@ let word1 = (code5[last] gt half) + 2*(code6[last] gt half) + 4*(code7[last] gt 
 let word2 = (code10[last] gt half) + 2*(code11[last] gt half) + 4*(code12[last] gt half) + 8*(code13[last] gt half) + 16*(code14[last] gt half)
 let word3 = (code15[last] gt half) + 2*(code16[last] gt half) + 4*(code17[last] gt half) + 8*(code18[last] gt half) + 16*(code19[last] gt half)
 
-print done_cycles pre0 pre1 pre2 pre3 post0 post1 post2 post3 high0 high1 high2 high3 low0 low1 low2 low3 end0 end1 end2 end3 supply copy master_release master_end word0 word1 word2 word3 > cal_raw.txt
+print done_cycles pre0 pre1 pre2 pre3 post0 post1 post2 post3 high0 high1 high2 high3 low0 low1 low2 low3 end0 end1 end2 end3 supply copy master_release master_end
++ pon_first pout_first pcasc_first pon_end pout_end pcasc_end word0 word1 word2 word3 > cal_raw.txt
 .endc
 .end

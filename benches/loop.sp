@@ -43,7 +43,7 @@ Xtrim0    vdd vss pbias pon pout sum0 dump iout0 cal sel0 code0  code1  code2  c
 Xtrim1    vdd vss pbias pon pout sum1 dump iout1 cal sel1 code5  code6  code7  code8  code9  trim_array
 Xtrim2    vdd vss pbias pon pout sum2 dump iout2 cal sel2 code10 code11 code12 code13 code14 trim_array
 Xtrim3    vdd vss pbias pon pout sum3 dump iout3 cal sel3 code15 code16 code17 code18 code19 trim_array
-Xcompare  vdd vss nbias ncasc copy_en sa_clk cal cmp compare
+Xcompare  vdd vss nbias ncasc pon copy_en sa_clk cal cmp compare
 XMDUMP    dump dump vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWCAL     cal   vss 60f
 CWDUMP    dump  vss 80f

@@ -2,7 +2,7 @@
 * compare.sp  current comparison against the reference copy
 * ============================================================================
 
-.subckt compare vdd vss nbias ncasc copy_en sa_clk cal cmp
+.subckt compare vdd vss nbias ncasc pon copy_en sa_clk cal cmp
 
 * ----------------------------------------------------------------------------
 * Copy gate
@@ -133,12 +133,30 @@ Xclear_nb  clear_mid  cmp        vss        vss  sky130_fd_pr__nfet_01v8  w=0.42
 * ----------------------------------------------------------------------------
 * Reset and enable logic
 * ----------------------------------------------------------------------------
-* reset is high while the result is valid or the copy is disabled.
-Xreset_pa  reset    set_bar    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-Xreset_pb  reset    clear_bar  vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+* valid is high once the latch has decided.
+Xvalid_pa  valid    set_bar    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xvalid_pb  valid    clear_bar  vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xvalid_na  valid    set_bar    valid_1  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xvalid_nb  valid_1  clear_bar  vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* Reset hold. The code and select change on the clock edge that precharges the
+* latch, so the node stays in reset until ready has charged to the NAND's
+* threshold, 1.0 to 2.5 us over the corners, by when the drivers and rails have
+* settled. A copy of the pon diode charges it, so the hold follows the master
+* current as the rails' recovery does. While the latch holds a decision the
+* pull-down takes that current, which stops once calibration ends and the
+* latch stays precharged. The decision's sign does not depend on the
+* window's length, so the hold needs no accuracy.
+Xready_p   ready      pon      vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xready_n   ready      valid    vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xready_cap ready      vss      sky130_fd_pr__cap_mim_m3_1  w=5  l=5
+
+* reset is high until ready rises, and while the copy is disabled. ready's
+* slow ramp spreads the NAND's edge over about 0.5 us, but the inverter that
+* drives the PMOS switch squares it.
+Xreset_pa  reset    ready      vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 Xreset_pc  reset    copy_en    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-Xreset_na  reset    set_bar    reset_1  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-Xreset_nb  reset_1  clear_bar  reset_2  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xreset_na  reset    ready      reset_2  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 Xreset_nc  reset_2  copy_en    vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * Inverters

@@ -31,7 +31,7 @@ Xtrim3    vdd vss pbias pon pout sum3 dump iout3 cal sel3 code15 code16 code17 c
 * ----------------------------------------------------------------------------
 * Comparison
 * ----------------------------------------------------------------------------
-Xcompare  vdd vss nbias ncasc copy_en sa_clk cal cmp compare
+Xcompare  vdd vss nbias ncasc pon copy_en sa_clk cal cmp compare
 
 * ----------------------------------------------------------------------------
 * Dump sink

@@ -26,12 +26,21 @@ XMS0d  tail0  pbias  s0c    vdd  sky130_fd_pr__pfet_01v8  W=8     L=2    nf=4   
 * one W=0.42 L=0.5 finger a unit, so every tail sits at the same drop
 XMB0   sum    on0    tail0  vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMD0   dump   off0   tail0  vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-* Drivers swing between vdd and pon. The off gate's NMOS is long, because
-* its leakage at zero gate drive lands on pon.
-XPA0   on0    code0  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNA0   on0    code0  pon    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XPB0   off0   on0    vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNB0   off0   on0    pon    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+* The code and its complement reach the two drivers with equal delays: the
+* true side passes an always-on transmission gate sized like the inverter.
+XTN0   true0  vdd    code0  vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XTP0   true0  vss    code0  vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XIP0   comp0  code0  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XIN0   comp0  code0  vss    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+* Drivers between vdd and pon. Each pull-down sits in a deep n-well pocket
+* whose p-well is pon, so it has no body effect and drives 0.86 V against a
+* threshold near 0.5 V at every corner, and its junctions face pon and vdd
+* rather than ground. The long pull-ups release a gate later than the short
+* pull-downs take the other one, so the pair makes before it breaks.
+XPA0   on0    true0  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNA0   on0    true0  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XPB0   off0   comp0  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNB0   off0   comp0  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 
 * ----------------------------------------------------------------------------
 * Bit 1, 2 units
@@ -42,10 +51,14 @@ XMS1c  s1c    pbias  s1b    vdd  sky130_fd_pr__pfet_01v8  W=16    L=2    nf=8   
 XMS1d  tail1  pbias  s1c    vdd  sky130_fd_pr__pfet_01v8  W=16    L=2    nf=8   ad=4.64    as=4.64    pd=36.64   ps=36.64
 XMB1   sum    on1    tail1  vdd  sky130_fd_pr__pfet_01v8  W=0.84  L=0.5  nf=2   ad=0.2436  as=0.2436  pd=2.84    ps=2.84
 XMD1   dump   off1   tail1  vdd  sky130_fd_pr__pfet_01v8  W=0.84  L=0.5  nf=2   ad=0.2436  as=0.2436  pd=2.84    ps=2.84
-XPA1   on1    code1  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNA1   on1    code1  pon    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XPB1   off1   on1    vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNB1   off1   on1    pon    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XTN1   true1  vdd    code1  vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XTP1   true1  vss    code1  vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XIP1   comp1  code1  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XIN1   comp1  code1  vss    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XPA1   on1    true1  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNA1   on1    true1  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XPB1   off1   comp1  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNB1   off1   comp1  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 
 * ----------------------------------------------------------------------------
 * Bit 2, 4 units
@@ -56,10 +69,14 @@ XMS2c  s2c    pbias  s2b    vdd  sky130_fd_pr__pfet_01v8  W=32    L=2    nf=16  
 XMS2d  tail2  pbias  s2c    vdd  sky130_fd_pr__pfet_01v8  W=32    L=2    nf=16  ad=9.28    as=9.28    pd=73.28   ps=73.28
 XMB2   sum    on2    tail2  vdd  sky130_fd_pr__pfet_01v8  W=1.68  L=0.5  nf=4   ad=0.4872  as=0.4872  pd=5.68    ps=5.68
 XMD2   dump   off2   tail2  vdd  sky130_fd_pr__pfet_01v8  W=1.68  L=0.5  nf=4   ad=0.4872  as=0.4872  pd=5.68    ps=5.68
-XPA2   on2    code2  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNA2   on2    code2  pon    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XPB2   off2   on2    vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNB2   off2   on2    pon    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XTN2   true2  vdd    code2  vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XTP2   true2  vss    code2  vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XIP2   comp2  code2  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XIN2   comp2  code2  vss    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XPA2   on2    true2  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNA2   on2    true2  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XPB2   off2   comp2  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNB2   off2   comp2  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 
 * ----------------------------------------------------------------------------
 * Bit 3, 8 units
@@ -70,10 +87,14 @@ XMS3c  s3c    pbias  s3b    vdd  sky130_fd_pr__pfet_01v8  W=64    L=2    nf=32  
 XMS3d  tail3  pbias  s3c    vdd  sky130_fd_pr__pfet_01v8  W=64    L=2    nf=32  ad=18.56   as=18.56   pd=146.56  ps=146.56
 XMB3   sum    on3    tail3  vdd  sky130_fd_pr__pfet_01v8  W=3.36  L=0.5  nf=8   ad=0.9744  as=0.9744  pd=11.36   ps=11.36
 XMD3   dump   off3   tail3  vdd  sky130_fd_pr__pfet_01v8  W=3.36  L=0.5  nf=8   ad=0.9744  as=0.9744  pd=11.36   ps=11.36
-XPA3   on3    code3  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNA3   on3    code3  pon    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XPB3   off3   on3    vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNB3   off3   on3    pon    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XTN3   true3  vdd    code3  vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XTP3   true3  vss    code3  vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XIP3   comp3  code3  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XIN3   comp3  code3  vss    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XPA3   on3    true3  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNA3   on3    true3  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XPB3   off3   comp3  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNB3   off3   comp3  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 
 * ----------------------------------------------------------------------------
 * Bit 4, 16 units
@@ -84,19 +105,28 @@ XMS4c  s4c    pbias  s4b    vdd  sky130_fd_pr__pfet_01v8  W=128   L=2    nf=64  
 XMS4d  tail4  pbias  s4c    vdd  sky130_fd_pr__pfet_01v8  W=128   L=2    nf=64  ad=37.12   as=37.12   pd=293.12  ps=293.12
 XMB4   sum    on4    tail4  vdd  sky130_fd_pr__pfet_01v8  W=6.72  L=0.5  nf=16  ad=1.9488  as=1.9488  pd=22.72   ps=22.72
 XMD4   dump   off4   tail4  vdd  sky130_fd_pr__pfet_01v8  W=6.72  L=0.5  nf=16  ad=1.9488  as=1.9488  pd=22.72   ps=22.72
-XPA4   on4    code4  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNA4   on4    code4  pon    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XPB4   off4   on4    vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNB4   off4   on4    pon    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XTN4   true4  vdd    code4  vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XTP4   true4  vss    code4  vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XIP4   comp4  code4  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XIN4   comp4  code4  vss    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XPA4   on4    true4  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNA4   on4    true4  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XPB4   off4   comp4  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNB4   off4   comp4  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 
 * ----------------------------------------------------------------------------
 * Output select
 * ----------------------------------------------------------------------------
-* Drivers between vdd and pout, sel high for the cal cascode
-XPSA   gate_cal sel    vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNSA   gate_cal sel    pout   vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XPSB   gate_out gate_cal vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNSB   gate_out gate_cal pout   vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+* sel high puts gate_cal at pout and gate_out at vdd. Both drivers have their
+* own split input and pull-down pocket, on pout, like the steering drivers.
+XSTN   sel_true  vdd       sel    vss   sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XSTP   sel_true  vss       sel    vdd   sky130_fd_pr__pfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XSIP   sel_comp  sel       vdd    vdd   sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XSIN   sel_comp  sel       vss    vss   sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XPSA   gate_cal  sel_true  vdd    vdd   sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNSA   gate_cal  sel_true  pout   pout  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XPSB   gate_out  sel_comp  vdd    vdd   sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNSB   gate_out  sel_comp  pout   pout  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 
 * Small cascodes in the vdd well. Every fF between the pin and a node that
 * follows vdd passes supply ripple into the output, and a larger device's gate

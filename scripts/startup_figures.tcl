@@ -25,6 +25,17 @@ measure::run {
     }
 
     set cycles [measure::need $raw done_cycles]
+
+    # rails at branch 0's first evaluation against their final values, mV
+    set rails {}
+    foreach rail {pon pout pcasc} {
+        lassign [measure::need $raw ${rail}_first ${rail}_end] first final
+        dict set rails ${rail}_first_mv [expr {($first - $final) * 1e3}]
+    }
+
     measure::emit master_ok   [expr {$settled && $in_range}]
     measure::emit done_cycles $cycles
+    dict for {name value} $rails {
+        measure::emit $name $value
+    }
 }

@@ -2,6 +2,7 @@
 # make_figure_cases.tcl  generator of the post script case folders
 # ============================================================================
 set cases [file join [file dirname [file normalize [info script]]] cases]
+source [file join [file dirname [file normalize [info script]]] make_trial_cases.tcl]
 
 # ----------------------------------------------------------------------------
 # Writers
@@ -74,6 +75,8 @@ proc raw {done pre post supply copy release end {highs {1 1 1 1}} {lows {1 1 1 1
     foreach branch {0 1 2 3} word {11 12 13 14} {
         lappend values word$branch $word
     }
+    lappend values pon_first 0.9412 pout_first 0.4571 pcasc_first 0.8305 \
+        pon_end 0.9400 pout_end 0.4580 pcasc_end 0.8280
     foreach branch {0 1 2 3} value $post high $highs low $lows {
         lappend values high$branch [expr {$value * $high}] \
             low$branch [expr {$value * $low}] end$branch $value
@@ -102,6 +105,12 @@ write_raw cal_worst_high [raw 30 {2.28e-7 2.62e-7 2.46e-7 2.64e-7} \
     {2.45e-7 2.6e-7 2.525e-7 2.425e-7} 1.8e-6 2.5e-7 1.21e-7 1.2e-7 \
     {1.008 1.0 1.0 1.0} {0.995 1.0 1.0 1.0}]
 
+# comparison node waveforms, with a charge error on trials 6, then 3 and 17
+file copy -force [trialcase::write trial_one_low {6 -2e-3}] [file join $cases cal_worst_first cal_wave]
+file copy -force [trialcase::write trial_worst_last {3 -3e-3 17 4e-3}] [file join $cases cal_worst_last cal_wave]
+file copy -force [trialcase::write trial_worst_first {3 4e-3 17 -3e-3}] [file join $cases cal_worst_high cal_wave]
+write_raw cal_no_wave $worst_first
+
 # damaged results
 set lines [split [raw_text $worst_first] \n]
 set cut   [lsearch $lines post3*]
@@ -129,6 +138,7 @@ write_raw startup_low_last       [replaced [replaced $settled post0 2.99e-7] pos
 write_raw startup_high_first     [replaced [replaced $settled post0 3.01e-7] post3 1.31e-7]
 write_raw startup_high_last      [replaced $settled post3 3.01e-7]
 write_raw startup_no_master_end  [without $settled master_end]
+write_raw startup_no_pout_first  [without $settled pout_first]
 
 # ----------------------------------------------------------------------------
 # Held-code ramps

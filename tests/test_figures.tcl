@@ -173,9 +173,10 @@ proc expect_row_failed {result broken good value pattern} {
 # Outputs 192, 195.2, 195 and 201.8 nA against a copy of 200 nA: the low one
 # is 4 % off and the high one 0.9 %, so a lost sign gives 0.9. Their mean is
 # 196 nA and their sum 784 nA, so 1.5 uA of supply leaves 0.716 uA. After
-# done the first output dips 0.6 % and the last rises 0.3 %.
+# done the first output dips 0.6 % and the last rises 0.3 %. The node loses
+# 2 mV at trial 6, against 10 kV/s a step over a 14.26 us window.
 proc test_cal_worst_first {} {
-    expect_figures [post cal_figures [case cal_worst_first]] {
+    expect_figures [post cal_figures [case cal_worst_first] 1.8] {
         error_pct           4.0
         spread_pct          5.0
         pretrim_spread_pct  24.0
@@ -184,12 +185,14 @@ proc test_cal_worst_first {} {
         iq_ua               0.716
         done_cycles         28.25
         ready_error_pct     0.6
+        trial_charge_lsb    0.0140264
+        reset_hold_us       1.0
     }
 }
 
 # same outputs in reverse order, 1.2 uA of supply, the dip on the last
 proc test_cal_worst_last {} {
-    expect_figures [post cal_figures [case cal_worst_last]] {
+    expect_figures [post cal_figures [case cal_worst_last] 1.8] {
         error_pct           4.0
         spread_pct          5.0
         pretrim_spread_pct  24.0
@@ -198,6 +201,8 @@ proc test_cal_worst_last {} {
         iq_ua               0.416
         done_cycles         27.5
         ready_error_pct     0.6
+        trial_charge_lsb    0.0280529
+        reset_hold_us       1.0
     }
 }
 
@@ -205,7 +210,7 @@ proc test_cal_worst_last {} {
 # beside one 3 % low. Untrimmed 228 to 264 nA about a mean of 250 nA. After
 # done the first output rises 0.8 % and dips 0.5 %.
 proc test_cal_worst_high {} {
-    expect_figures [post cal_figures [case cal_worst_high]] {
+    expect_figures [post cal_figures [case cal_worst_high] 1.8] {
         error_pct           4.0
         spread_pct          7.0
         pretrim_spread_pct  14.4
@@ -214,7 +219,17 @@ proc test_cal_worst_high {} {
         iq_ua               0.8
         done_cycles         30.0
         ready_error_pct     0.8
+        trial_charge_lsb    0.0280529
+        reset_hold_us       1.0
     }
+}
+
+proc test_cal_no_wave {} {
+    expect_rejected [post cal_figures [case cal_no_wave] 1.8] "cal_figures.tcl: *cal_wave: no such file"
+}
+
+proc test_cal_no_supply {} {
+    expect_rejected [post cal_figures [case cal_worst_first]] "*SIGNOFF_VDD*"
 }
 
 proc test_cal_no_file {} {
@@ -249,17 +264,24 @@ proc test_cal_no_done_cycles {} {
 # Start-up figures
 # ----------------------------------------------------------------------------
 # master current 0.5 % above its final value, outputs 131 to 299 nA
+# pon 1.2 mV above its final value, pout 0.9 mV under and pcasc 2.5 mV above
 proc test_startup_settled {} {
     expect_figures [post startup_figures [case startup_settled]] {
-        master_ok    1
-        done_cycles  28.5
+        master_ok       1
+        done_cycles     28.5
+        pon_first_mv    1.2
+        pout_first_mv   -0.9
+        pcasc_first_mv  2.5
     }
 }
 
 proc expect_not_ok {folder} {
     expect_figures [post startup_figures [case $folder]] {
-        master_ok    0
-        done_cycles  28.5
+        master_ok       0
+        done_cycles     28.5
+        pon_first_mv    1.2
+        pout_first_mv   -0.9
+        pcasc_first_mv  2.5
     }
 }
 
@@ -291,6 +313,10 @@ proc test_startup_high_last {} {
 
 proc test_startup_no_master_end {} {
     expect_rejected [post startup_figures [case startup_no_master_end]] "startup_figures.tcl: need: no \"master_end\"*"
+}
+
+proc test_startup_no_pout_first {} {
+    expect_rejected [post startup_figures [case startup_no_pout_first]] "startup_figures.tcl: need: no \"pout_first\"*"
 }
 
 proc test_startup_no_done_cycles {} {
