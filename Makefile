@@ -5,7 +5,7 @@ CONFIG   := signoff/olobias_trim.toml
 BUILD    := build
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all cal flow layout extracted pictures plots test test-measure test-cal-table test-merge test-figures test-states test-model test-logic test-flow \
+.PHONY: all cal flow layout extracted pictures plots test test-measure test-cal-table test-merge test-figures test-trial-charge test-states test-model test-logic test-flow \
         test-signoff-all test-sequencer test-cosim \
         crossings saturation mismatch-typical mismatch-corners base-sweep clean
 
@@ -89,10 +89,16 @@ flow:
 # ----------------------------------------------------------------------------
 # Calibration at typical
 # ----------------------------------------------------------------------------
-# One nominal run, with no mismatch draw, and its table of codes and currents
+# Mismatch sample 1 of the sign-off's seeds, the one with the widest untrimmed
+# spread of the ten at typical, and its table of codes and currents. The
+# nominal run that the rows without samples ask for runs beside it. CAL_DRAW=0
+# runs the nominal alone, and CAL_DRAW=N samples 1 to N with the table of N.
+CAL_DRAW ?= 1
+CAL_RUN  := typical$(if $(filter 0,$(CAL_DRAW)),,_sample_$(CAL_DRAW))
+
 cal: all
-	signoff sim $(CONFIG) cal --corner typical --samples 0 --out $(BUILD)/cal
-	tclsh scripts/cal_table.tcl $(BUILD)/cal/spec/cal/typical/cal_raw.txt
+	signoff sim $(CONFIG) cal --corner typical --samples $(CAL_DRAW) -j 2 --out $(BUILD)/cal
+	tclsh scripts/cal_table.tcl $(BUILD)/cal/spec/cal/$(CAL_RUN)/cal_raw.txt
 
 # ----------------------------------------------------------------------------
 # Recorded runs outside CI
@@ -119,6 +125,19 @@ mismatch-corners: all
 	signoff sim $(CONFIG) cal $(VIEW) --corner slow_cold,fast_hot --samples 16 --seed 11 -j $(JOBS) \
 	    --out $(BUILD)/mismatch_corners
 
+# The model bench on each draw, so that the model fitted from a draw's own
+# held codes predicts that draw's codes and spread. A failed draw or a row
+# missed in one sim does not stop the other, and the table lists every draw
+# and fails when one of them failed.
+POPULATION_SEED ?= 31
+
+population: all
+	-signoff sim $(CONFIG) model $(VIEW) --corner typical --samples 50 --seed $(POPULATION_SEED) -j $(JOBS) \
+	    --out $(BUILD)/population/typical
+	-signoff sim $(CONFIG) model $(VIEW) --corner slow_cold,fast_hot --samples 16 --seed $(POPULATION_SEED) -j $(JOBS) \
+	    --out $(BUILD)/population/corners
+	tclsh scripts/population.tcl $(BUILD)/population $(POPULATION_SEED) typical=50 slow_cold=16 fast_hot=16
+
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
@@ -134,6 +153,9 @@ test-merge:
 test-figures:
 	tclsh tests/test_figures.tcl
 
+test-trial-charge:
+	tclsh tests/test_trial_charge.tcl
+
 test-states:
 	tclsh tests/test_states.tcl
 
@@ -142,6 +164,9 @@ test-logic:
 
 test-model:
 	tclsh tests/test_model.tcl
+
+test-population:
+	tclsh tests/test_population.tcl
 
 test-flow:
 	tclsh tests/test_flow.tcl
@@ -168,7 +193,7 @@ test-cosim: $(BUILD)/sequencer.vvp
 # together.
 SIGNOFF_RUNS := signoff/olobias_trim.toml:8 signoff/dist_mirror.toml:2:early signoff/trim_array.toml:7
 
-test: all test-measure test-cal-table test-merge test-figures test-states test-model test-logic test-flow test-signoff-all test-sequencer test-cosim
+test: all test-measure test-cal-table test-merge test-figures test-trial-charge test-states test-model test-population test-logic test-flow test-signoff-all test-sequencer test-cosim
 	tclsh scripts/signoff_all.tcl $(BUILD) $(SIGNOFF_RUNS)
 
 clean:

@@ -38,9 +38,9 @@ XIN0   comp0  code0  vss    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   
 * rather than ground. The long pull-ups release a gate later than the short
 * pull-downs take the other one, so the pair makes before it breaks.
 XPA0   on0    true0  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNA0   on0    true0  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNA0   on0    true0  pon    pon  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 XPB0   off0   comp0  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNB0   off0   comp0  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNB0   off0   comp0  pon    pon  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 
 * ----------------------------------------------------------------------------
 * Bit 1, 2 units
@@ -56,9 +56,9 @@ XTP1   true1  vss    code1  vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.15 nf=1   
 XIP1   comp1  code1  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XIN1   comp1  code1  vss    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XPA1   on1    true1  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNA1   on1    true1  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNA1   on1    true1  pon    pon  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 XPB1   off1   comp1  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNB1   off1   comp1  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNB1   off1   comp1  pon    pon  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 
 * ----------------------------------------------------------------------------
 * Bit 2, 4 units
@@ -74,9 +74,9 @@ XTP2   true2  vss    code2  vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.15 nf=1   
 XIP2   comp2  code2  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XIN2   comp2  code2  vss    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XPA2   on2    true2  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNA2   on2    true2  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNA2   on2    true2  pon    pon  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 XPB2   off2   comp2  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNB2   off2   comp2  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNB2   off2   comp2  pon    pon  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 
 * ----------------------------------------------------------------------------
 * Bit 3, 8 units
@@ -92,9 +92,9 @@ XTP3   true3  vss    code3  vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.15 nf=1   
 XIP3   comp3  code3  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XIN3   comp3  code3  vss    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XPA3   on3    true3  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNA3   on3    true3  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNA3   on3    true3  pon    pon  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 XPB3   off3   comp3  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNB3   off3   comp3  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNB3   off3   comp3  pon    pon  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 
 * ----------------------------------------------------------------------------
 * Bit 4, 16 units
@@ -110,9 +110,9 @@ XTP4   true4  vss    code4  vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.15 nf=1   
 XIP4   comp4  code4  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XIN4   comp4  code4  vss    vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XPA4   on4    true4  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNA4   on4    true4  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNA4   on4    true4  pon    pon  sky130_fd_pr__nfet_01v8  W=2     L=0.15 nf=2   ad=0.58    as=0.58    pd=5       ps=5
 XPB4   off4   comp4  vdd    vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNB4   off4   comp4  pon    pon  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNB4   off4   comp4  pon    pon  sky130_fd_pr__nfet_01v8  W=2     L=0.15 nf=2   ad=0.58    as=0.58    pd=5       ps=5
 
 * ----------------------------------------------------------------------------
 * Output select
@@ -124,9 +124,9 @@ XSTP   sel_true  vss       sel    vdd   sky130_fd_pr__pfet_01v8  W=0.42  L=0.15 
 XSIP   sel_comp  sel       vdd    vdd   sky130_fd_pr__pfet_01v8  W=0.42  L=0.25 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XSIN   sel_comp  sel       vss    vss   sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XPSA   gate_cal  sel_true  vdd    vdd   sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNSA   gate_cal  sel_true  pout   pout  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNSA   gate_cal  sel_true  pout   pout  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 XPSB   gate_out  sel_comp  vdd    vdd   sky130_fd_pr__pfet_01v8  W=0.42  L=0.5  nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XNSB   gate_out  sel_comp  pout   pout  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15 nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XNSB   gate_out  sel_comp  pout   pout  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 
 * Small cascodes in the vdd well. Every fF between the pin and a node that
 * follows vdd passes supply ripple into the output, and a larger device's gate

@@ -11,7 +11,9 @@ reading of the plan added case S1. The first landing was then read as a design
 review, with CI rerun and wider mismatch draws, which gave findings F1 to F6,
 and the plan's change for them was reviewed again (C1 to C4). The second
 landing was read again as a design review, with CI rerun, which gave F7 to
-F11, and the plan for the whole IP that followed was reviewed (W1 to W5).
+F11, and the plan for the whole IP that followed was reviewed (W1 to W5). The
+third landing was read as a design review with wider draws, which gave G1 to
+G4, and the plan after it was reviewed (H1 to H5).
 Each table gives
 the failing case, its severity, the fix that the design carries, and the test
 or run that covers it now. A case whose part is not built yet is listed in
@@ -347,3 +349,103 @@ built yet.
      - headroom, a row of the design's own at 200 mV (hold bench); the
        fault replica_drop_bypassed; the saturation margins of the recorded
        runs
+
+5  Findings on the output stage
+===============================
+
+The review of the output-stage landing ran wider mismatch draws, the
+crossing corners and a fresh-clone ``make cal``, and then read the plan for
+the rest of the IP against the requirements (G1 to G4, H1 to H5). H1, H4 and
+H5 belong to the drawn macro and to the background recalibration, which are
+not built yet, and G4 to the supply rejection of the drawn macro. Their
+parts are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - In one held-out draw at typical, bit 4's on gate took 1.5 us to fall
+       to pon through an NMOS whose source sat on pon with a raised
+       threshold, and the code changed on the edge that released the node.
+       About 24 fC missed the node (0.9 LSB) and the spread reached 1.48%.
+     - serious
+     - The node reset is held 1.0 to 2.5 us past the latch's precharge,
+       which is the code's edge, so no code or select change lands in a
+       window. Every steering and select gate has its own driver from the
+       code or its complement through equal paths, and each pull-down sits
+       in a deep n-well pocket whose p-well is its rail.
+     - trial_charge, trial_charge_corners and trial_charge_mismatch (cal
+       bench, at most 0.05 LSB at every corner and seed); driver_settle
+       (drivers bench, 100 ns with the drivers 4 sigma slow); the fault
+       driver_restored
+   * - G2
+     - The model's 4,000 draws put the spread at 1.12% at the 99.865th
+       percentile while one transistor draw in 30 reached 1.48% through G1,
+       which the model lacked.
+     - serious
+     - After G1's repair, a population of draws compares the transistors
+       with the model fitted to each draw. The model carries the latch
+       offset, the reset charge and the reset hold. The remaining trial
+       charge is held under half a tenth of a step by its row, so the model
+       leaves it out.
+     - the population run (``make population``, recorded runs, section 8)
+   * - G3
+     - ``make cal`` ran the nominal draw, whose four branches read the same
+       before and after, so its table showed nothing of the calibration.
+     - moderate
+     - ``make cal`` runs mismatch sample 1 of the sign-off's seeds, and
+       CAL_DRAW=0 the nominal run.
+     - the README's set-up table
+   * - G4
+     - The drawn mirror and trim array lose 3 to 4 dB of supply rejection
+       against the schematic, through 2.5 fF of pbias poly over the
+       substrate and 3.5 fF of pon wiring to ground.
+     - moderate
+     - Belongs to the drawn macro: rails over vdd-tied well for their whole
+       length and decoupling sized from the extracted ground capacitance.
+     - psrr_stretch, printed and listed in signoff/pending
+   * - H1
+     - A calibration of the whole extracted macro with the sequencer as
+       transistors costs several ordinary calibrations.
+     - serious
+     - Belongs to the drawn macro, not built yet: its row runs at typical
+       only, and the CPU table is redone before it lands.
+     - not built (macro in signoff/pending)
+   * - H2
+     - pon and pout start at vdd with nanoamp sinks and pF plates, so
+       larger plates could leave them short of final at branch 0's first
+       evaluation.
+     - moderate
+     - The startup bench prints pon, pout and pcasc against their final
+       values at that evaluation (pon_first_mv, pout_first_mv,
+       pcasc_first_mv).
+     - startup bench, printed at every corner and ramp
+   * - H3
+     - A PMOS pull-down with its gate at ground stops 0.2 V above pon at
+       slow_cold, and a wide NMOS on the substrate puts its junction on the
+       rail.
+     - serious
+     - NMOS pull-downs in deep n-well pockets, p-well on the rail and deep
+       n-well on vdd.
+     - driver_settle at every corner; LVS of the drawn trim array
+   * - H4
+     - A live hand-over between two select pairs would move a pin by the
+       skew of their drivers.
+     - serious
+     - Belongs to the background recalibration, not built yet. The select
+       drivers are already fed from sel and its complement through equal
+       paths.
+     - not built (background-recalibration in signoff/pending)
+   * - H5
+     - The reference ladder, on with the copy, would hold the background
+       mode near 1.8 uA.
+     - serious
+     - Belongs to the background recalibration, not built yet: the ladder
+       gets its own enable.
+     - not built (background-recalibration in signoff/pending)

@@ -363,3 +363,41 @@ not count as a catch. That fault is now aimed at the calibration's error
 against the copy at typical, which it moves to 16.5%, and a second fault,
 branch 3 wired to branch 2's select, is aimed at the model's code row, where
 it gives a difference of 16 codes.
+
+38  Slow on-gate pull-down withheld a trial's charge
+====================================================
+
+In one held-out mismatch draw at typical, bit 4's on gate took 1.5 us to
+fall from vdd to pon. Its NMOS pull-down sat on the substrate with its source
+on pon, 0.94 V up, so the body effect raised its threshold to about its 0.86 V
+of gate drive, and the off gate, an inverter of the on gate, held the dump
+side on for 0.8 us. The code changed on the clock edge that released the
+comparison node, so about 24 fC missed the node at branch 0's MSB trial, the
+branch kept a bit it should have dropped, and the spread reached 1.48%. Every
+gate now has its own driver fed from the code or its complement through
+equal paths, the pull-downs sit in deep n-well pockets whose p-well is the
+rail, and the node stays in reset for 1.0 to 2.5 us after the code's edge.
+The nominal run at typical lost 23 mV, about 0.16 of a step, at branch 0's
+first trial, and its worst trial charge error is now under 0.01 of a step.
+
+39  Reset hold from a chain of long PMOS slowed every calibration
+================================================================
+
+The first reset hold charged a 162 fF MIM capacitor through four W=0.42 L=15
+PMOS in series, a 1 us hold at typical. A nominal calibration then took
+14,375 time points against 10,464 without the hold, 37% more, and most of the
+new points fell at the latch's decision, where the chain's inner nodes are
+left to settle on their own. The hold now charges a 50 fF capacitor from one
+copy of the pon diode, which stays on and is taken by the pull-down while
+the latch holds a decision: 12,403 points, and a hold that follows the
+master current from 1.0 us at fast_hot to 2.5 us at slow_cold.
+
+40  Squaring the hold's ramp cost more than it saved
+=====================================================
+
+ready rises at about 0.5 V/us, so the NAND that opens the reset switch moves
+over half a microsecond. Two inverters between them sharpened that edge to a
+few ns but raised a nominal calibration from 12,403 to 13,633 time points.
+They were taken out: the inverter that drives the switch's PMOS squares the
+edge anyway, and the switch opens within about 100 ns of the NAND's
+crossing, well inside the hold.

@@ -422,6 +422,119 @@ proc measure::worst_code_error {codes references} {
 }
 
 # ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+# Time from the input's one crossing of level, in the direction edge, to the
+# gate's last entry into the band of tolerance about its rail, within the
+# window from to to. The rail is read at the same instants as the gate,
+# because it moves when the gates switch. A gate that ends the window outside
+# the band raises the error code MEASURE UNSETTLED, any other fault a plain
+# error.
+proc measure::settle_time {table input edge level gate rail tolerance from to} {
+    set what "settle_time of $gate"
+    lassign [need $table time $input $gate $rail] times inputs gates rails
+    foreach column [list $inputs $gates $rails] {
+        if {[llength $column] != [llength $times]} {
+            error "$what: columns of unequal length"
+        }
+    }
+    set times [numbers $times "$what, time"]
+    set level     [number $level "$what, level"]
+    set tolerance [number $tolerance "$what, tolerance"]
+    set from      [number $from "$what, window start"]
+    set to        [number $to "$what, window end"]
+    if {$edge ni {rise fall}} {
+        error "$what: edge \"$edge\" is neither rise nor fall"
+    }
+    if {$tolerance <= 0 || $to <= $from} {
+        error "$what: tolerance $tolerance or window $from to $to is empty"
+    }
+    set count [llength $times]
+    for {set k 1} {$k < $count} {incr k} {
+        if {[lindex $times $k] <= [lindex $times $k-1]} {
+            error "$what: time not strictly increasing at row $k"
+        }
+    }
+    if {[lindex $times 0] > $from || [lindex $times end] < $to} {
+        error "$what: the run covers [lindex $times 0] to [lindex $times end], not the window $from to $to"
+    }
+
+    # window, with one row beyond each end
+    set first 0
+    while {[lindex $times $first+1] <= $from} {
+        incr first
+    }
+    set final [expr {$count - 1}]
+    while {[lindex $times $final-1] >= $to} {
+        incr final -1
+    }
+    set times  [lrange $times $first $final]
+    set inputs [numbers [lrange $inputs $first $final] "$what, $input"]
+    set gates  [numbers [lrange $gates $first $final] "$what, $gate"]
+    set rails  [numbers [lrange $rails $first $final] "$what, $rail"]
+    set count  [llength $times]
+
+    # input edge
+    set sign [expr {$edge eq "rise" ? 1 : -1}]
+    set crossings {}
+    for {set k 1} {$k < $count} {incr k} {
+        set t0 [lindex $times $k-1]
+        set t1 [lindex $times $k]
+        if {$t1 < $from || $t0 > $to} {
+            continue
+        }
+        set v0 [expr {[lindex $inputs $k-1] - $level}]
+        set v1 [expr {[lindex $inputs $k] - $level}]
+        if {($v0 < 0 && $v1 >= 0) || ($v0 > 0 && $v1 <= 0)} {
+            set at [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
+            if {$at >= $from && $at <= $to} {
+                lappend crossings [expr {$v1 > $v0 ? 1 : -1}] $at
+            }
+        }
+    }
+    if {[llength $crossings] == 0} {
+        error "$what: $input does not cross $level between $from and $to"
+    }
+    if {[llength $crossings] > 2} {
+        error "$what: $input crosses $level [expr {[llength $crossings] / 2}] times between $from and $to"
+    }
+    lassign $crossings direction start
+    if {$direction != $sign} {
+        error "$what: $input [expr {$sign > 0 ? "falls" : "rises"}] at $start, where it should $edge"
+    }
+
+    # distance from the rail, from the input edge to the window's end
+    set offset [expr {[interp $times $gates $start] - [interp $times $rails $start]}]
+    if {abs($offset) <= $tolerance} {
+        error "$what: already within $tolerance of $rail when $input crosses at $start"
+    }
+    set points [list $start $offset]
+    for {set k 0} {$k < $count} {incr k} {
+        set t [lindex $times $k]
+        if {$t > $start && $t <= $to} {
+            lappend points $t [expr {[lindex $gates $k] - [lindex $rails $k]}]
+        }
+    }
+    set last [lindex $points end]
+    if {abs($last) > $tolerance} {
+        return -code error -errorcode {MEASURE UNSETTLED} \
+            "$what: [format %.4g $last] V from $rail at [lindex $points end-1], outside $tolerance"
+    }
+
+    # last entry into the band
+    set outside 0
+    for {set k 2} {$k < [llength $points]} {incr k 2} {
+        if {abs([lindex $points $k+1]) > $tolerance} {
+            set outside $k
+        }
+    }
+    lassign [lrange $points $outside $outside+3] t0 e0 t1 e1
+    set band [expr {$e0 > 0 ? $tolerance : -$tolerance}]
+    set settled [expr {$t0 + ($t1 - $t0) * ($e0 - $band) / ($e0 - $e1)}]
+    expr {$settled - $start}
+}
+
+# ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
 # The sign-off tool counts a non-numeric figure as a failed row.

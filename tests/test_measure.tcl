@@ -393,6 +393,70 @@ proc test_code_error_rejects {} {
 }
 
 # ----------------------------------------------------------------------------
+# Settling of a driven gate
+# ----------------------------------------------------------------------------
+# Piecewise linear waveforms, so that the answers are exact. code0 crosses
+# 0.9 V at 105 ns. In settle_fall.txt the gate last enters the band about pon
+# at 225 ns. Against a fixed 0.94 V it would seem to enter at 210 ns, and its
+# first entry is near 174 ns.
+proc test_settle_fall {} {
+    set table [measure::read_table [case settle_fall.txt]]
+    expect_close [measure::settle_time $table code0 rise 0.9 on0 pon 0.01 0 400e-9] 120e-9
+    expect_close [measure::settle_time $table code0 rise 0.9 on0 pon 0.01 80e-9 300e-9] 120e-9
+}
+
+# The gate last enters the band under a drooping vdd at 200 + 20 * 5/13 ns.
+proc test_settle_rise {} {
+    set table [measure::read_table [case settle_rise.txt]]
+    expect_close [measure::settle_time $table code0 fall 0.9 on0 vdd 0.01 0 400e-9] \
+        [expr {(200.0 + 20.0 * 5.0 / 13.0 - 105.0) * 1e-9}]
+}
+
+proc test_settle_swapped {} {
+    set fall [measure::read_table [case settle_fall.txt]]
+    set rise [measure::read_table [case settle_rise.txt]]
+    expect_error {measure::settle_time $fall code0 fall 0.9 on0 pon 0.01 0 400e-9} "*code0 rises at*where it should fall"
+    expect_error {measure::settle_time $rise code0 rise 0.9 on0 vdd 0.01 0 400e-9} "*code0 falls at*where it should rise"
+    expect_error {measure::settle_time $fall code0 rise 0.9 on0 vdd 0.01 0 400e-9} "*already within 0.01 of vdd*"
+    expect_error {measure::settle_time $rise code0 fall 0.9 on0 pon 0.01 0 400e-9} "*already within 0.01 of pon*"
+}
+
+proc test_settle_unsettled {} {
+    set table [measure::read_table [case settle_unsettled.txt]]
+    set code [catch {measure::settle_time $table code0 rise 0.9 on0 pon 0.01 0 400e-9} message options]
+    expect_equal $code 1
+    expect_equal [dict get $options -errorcode] {MEASURE UNSETTLED}
+    expect {[string match "*0.03 V from pon at 4e-7, outside 0.01" $message]} "message was \"$message\""
+
+    # a window that ends before the gate has settled
+    set table [measure::read_table [case settle_fall.txt]]
+    set code [catch {measure::settle_time $table code0 rise 0.9 on0 pon 0.01 0 220e-9} message options]
+    expect_equal [dict get $options -errorcode] {MEASURE UNSETTLED}
+}
+
+proc test_settle_rejects {} {
+    set fall [measure::read_table [case settle_fall.txt]]
+    expect_error {measure::settle_time [measure::read_table [case settle_no_rail.txt]] code0 rise 0.9 on0 pon 0.01 0 400e-9} \
+        "*no \"pon\"*"
+    expect_error {measure::read_table [case settle_garbled.txt]}                              "*settle_garbled.txt:8, column on0*\"nan\" is not a number"
+    expect_error {measure::settle_time [measure::read_table [case settle_truncated.txt]] code0 rise 0.9 on0 pon 0.01 0 400e-9} \
+        "*covers 0.0 to 2e-7, not the window 0.0 to 4e-7"
+    expect_error {measure::settle_time [measure::read_table [case settle_glitch.txt]] code0 rise 0.9 on0 pon 0.01 0 400e-9} \
+        "*code0 crosses 0.9 3 times*"
+    expect_close [measure::settle_time [measure::read_table [case settle_glitch.txt]] code0 rise 0.9 on0 pon 0.01 80e-9 400e-9] 120e-9
+    expect_error {measure::settle_time $fall code0 rise 0.9 on0 pon 0.01 150e-9 400e-9}       "*code0 does not cross 0.9*"
+    expect_error {measure::settle_time $fall code0 rise 0.9 on0 pon 0.01 0 500e-9}            "*not the window*"
+    expect_error {measure::settle_time $fall code0 up 0.9 on0 pon 0.01 0 400e-9}              "*neither rise nor fall"
+    expect_error {measure::settle_time $fall code0 rise 0.9 on0 pon 0 0 400e-9}               "*empty"
+    expect_error {measure::settle_time $fall code0 rise 0.9 on0 pon 0.01 400e-9 0}            "*empty"
+    expect_error {measure::settle_time {time {0 1} code0 {0 1} on0 {1 0}} code0 rise 0.5 on0 pon 0.01 0 1} "*no \"pon\"*"
+    expect_error {measure::settle_time {time {0 1 1} code0 {0 1 1} on0 {1 0 0} pon {0 0 0}} code0 rise 0.5 on0 pon 0.01 0 1} \
+        "*not strictly increasing*"
+    expect_error {measure::settle_time {time {0 1} code0 {0 1} on0 {1 0 0} pon {0 0}} code0 rise 0.5 on0 pon 0.01 0 1} \
+        "*unequal length"
+}
+
+# ----------------------------------------------------------------------------
 # Runner
 # ----------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] runner.tcl]
