@@ -343,7 +343,9 @@ for {set row 1} {$row < $count - 2} {incr row 2} {
 # ----------------------------------------------------------------------------
 # Steering, cascodes and drivers
 # ----------------------------------------------------------------------------
-# Heights below the dummy row
+# Heights below the dummy row. Row A holds the rail drivers' pull-ups, row B
+# their pull-downs in a deep n-well pocket, row C the split stage's PMOS in
+# the pocket's well ring and row D its NMOS on the substrate.
 set jog_y     -0.32
 set sum_y     -0.84
 set tail_y    -1.24
@@ -356,20 +358,34 @@ set ntap_y    -3.085
 set p_top     -3.7
 set p_low     [expr {$p_top - 0.42}]
 set p_pad     [expr {$p_low - 0.32}]
-set rail_y    -4.83
-set well_y    -5.13
-set n_top     -5.47
-set n_low     [expr {$n_top - 0.42}]
-set n_pad     [expr {$n_top + 0.275}]
-set ptap_y    -6.365
-set floor     -6.71
+set hole_top  [expr {$p_low - 0.5}]
+set n_top     [expr {$hole_top - 0.34}]
+set n_low     [expr {$n_top - 1.0}]
+set rail_y    [expr {$n_top - 0.21}]
+set hole_low  [expr {$n_low - 0.34}]
+set deep_top  [expr {$hole_top + 1.03}]
+set deep_low  [expr {$hole_low - 1.03}]
+set well_low  [expr {$deep_low - 0.4}]
+set cross_y   [expr {$n_low - 0.26}]
+set c_top     [expr {$hole_low - 0.31}]
+set c_low     [expr {$c_top - 0.42}]
+set c_pad     [expr {$c_low - 0.32}]
+set branch_y  [expr {$c_pad - 0.26}]
+set d_top     [expr {$well_low - 0.34}]
+set d_low     [expr {$d_top - 0.42}]
+set d_mid     [expr {$d_top - 0.21}]
+set d_pad     [expr {$d_low - 0.275}]
+set floor     [expr {$d_pad - 0.245}]
 
-set on1  [device on1  pfet_01v8 w 0.42 l 0.5 nf 1 topc 1 botc 0]
-set off1 [device off1 pfet_01v8 w 0.42 l 0.5 nf 1 topc 0 botc 1]
-set cascode [device cascode pfet_01v8 w 0.42 l 0.5 nf 2 topc 0 botc 1]
-set p_driver [device p_driver pfet_01v8 w 0.42 l 0.25 nf 1 topc 0 botc 1]
-set n_short  [device n_short  nfet_01v8 w 0.42 l 0.15 nf 1 topc 1 botc 0]
-set n_long   [device n_long   nfet_01v8 w 0.42 l 0.5  nf 1 topc 1 botc 0]
+set on1       [device on1       pfet_01v8 w 0.42 l 0.5  nf 1 topc 1 botc 0]
+set off1      [device off1      pfet_01v8 w 0.42 l 0.5  nf 1 topc 0 botc 1]
+set cascode   [device cascode   pfet_01v8 w 0.42 l 0.5  nf 2 topc 0 botc 1]
+set pull_up   [device pull_up   pfet_01v8 w 0.42 l 0.5  nf 1 topc 0 botc 1]
+set pull_down [device pull_down nfet_01v8 w 1    l 0.15 nf 1 topc 0 botc 0]
+set pass_p    [device pass_p    pfet_01v8 w 0.42 l 0.15 nf 1 topc 0 botc 1]
+set pass_n    [device pass_n    nfet_01v8 w 0.42 l 0.15 nf 1 topc 0 botc 1]
+set invert_p  [device invert_p  pfet_01v8 w 0.42 l 0.25 nf 1 topc 0 botc 1]
+set invert_n  [device invert_n  nfet_01v8 w 0.42 l 0.15 nf 1 topc 1 botc 0]
 
 # Steering strip: bit 4 on the left, each finger its own cell, the end
 # diffusions of neighbours overlapping. Bit k runs sum on tail off dump off
@@ -409,9 +425,6 @@ foreach bit {4 3 2 1 0} {
         set gates [dict get $groups "$kind $bit"]
         set x1 [expr {[steer_gate [lindex $gates 0]] - 0.25}]
         set x2 [expr {[steer_gate [lindex $gates end]] + 0.25}]
-        if {$bit == 0 && $kind eq "off"} {
-            set x2 [expr {[steer_gate 62] + 0.085}]
-        }
         rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
     }
 }
@@ -461,116 +474,184 @@ wire m2 $left_port $dump_y [steer_terminal 62] $dump_y 0.13
 rect m2 [expr {$strip_x - 1.2}] [expr {$strip_low + 0.05}] [expr {[steer_terminal 62] + 0.2}] [expr {$strip_top - 0.05}]
 via2 [expr {$strip_x - 1.0}] [expr {$strip_low + 0.21}]
 
-# A second one over the drivers' PMOS row keeps the dump track from the pon
+# A second one over the drivers' pull-ups keeps the dump track from the pon
 # rail, which must follow vdd.
 rect m2 [expr {$strip_x - 1.2}] [expr {$p_low + 0.05}] [expr {[steer_terminal 62] + 1.5}] [expr {$p_top - 0.05}]
 via2 [expr {$strip_x - 1.0}] [expr {$p_low + 0.21}]
 
-# Drivers: two inverters a bit, each a PMOS over an NMOS with their gate
-# pads joined across the well edge. The first takes the code input on its
-# left and drives the on gates, the second takes that output and drives the
-# off gates. Their NMOS sources sit on pon (pout for the select).
-proc driver {x_on first second} {
-    global p_driver n_short n_long p_low p_top p_pad n_top n_low n_pad
-    global rail_y ntap_y floor islands
-    set xa [expr {$x_on - 0.27}]
-    lappend islands $xa
-    set xb [expr {$xa + 1.58}]
-    place $p_driver $xa [expr {$p_low + 0.03}]
-    place $p_driver $xb [expr {$p_low + 0.03}]
-    place $n_short $xa [expr {$n_low + 0.365}]
-    place $n_long $xb [expr {$n_low + 0.365}]
-
-    # Inputs
-    foreach x [list $xa $xb] {
-        rect li [expr {$x - 0.085}] [expr {$n_pad - 0.085}] [expr {$x + 0.085}] [expr {$p_pad + 0.085}]
-    }
-    rect li [expr {$xa - 0.855}] [expr {$rail_y - 0.085}] $xa [expr {$rail_y + 0.085}]
-    mcon [expr {$xa - 0.77}] $rail_y
-    wire m1 [expr {$xa - 0.77}] $floor [expr {$xa - 0.77}] $rail_y
-    rect li [expr {$xa + 0.275}] [expr {$rail_y - 0.085}] $xb [expr {$rail_y + 0.085}]
-    mcon [expr {$xa + 0.36}] $rail_y h
-
-    # Outputs up to the steering gates
-    rect m1 [expr {$xa + 0.105}] $n_top [expr {$xa + 0.385}] $p_low
-    rect m1 [expr {$xb + 0.155}] $n_top [expr {$xb + 0.51}] $p_low
-    wire m1 $x_on $p_top $x_on $first
-    wire m1 [expr {$xb + 0.27}] $p_top [expr {$xb + 0.27}] $second
-
-    # Sources
-    foreach x [list [expr {$xa - 0.27}] [expr {$xb - 0.27}]] {
-        rect li [expr {$x - 0.085}] $ntap_y [expr {$x + 0.085}] $p_top
-    }
-    foreach x [list [expr {$xa - 0.22}] [expr {$xb - 0.395}]] {
-        wire m1 $x $n_top $x $rail_y
-        via1 $x $rail_y
-    }
-    return [list [expr {$xa - 0.77}] [expr {$xa - 0.22}] [expr {$xb - 0.395}]]
+# ----------------------------------------------------------------------------
+# Gate drivers
+# ----------------------------------------------------------------------------
+proc p_tap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    set x [expr {($x1 + $x2) / 2}]
+    set y [expr {($y1 + $y2) / 2}]
+    rect psc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-set inputs  [dict create]
-set islands {}
-set pon_xs {}
-foreach bit {4 3 2 1 0} on {15 39 51 56 60} {
-    set x_on [steer_gate $on]
+# One pair of rail drivers with its split stage. Column A (x) carries the
+# true side and drives the on gate, column B (x + 1.58) the complement and
+# the off gate. A pull-down of two fingers takes its second one on the
+# pair's outer side, sharing the drain. The split stage's outputs climb past
+# the pocket on the pair's outer edges. Returns the two driver outputs, the
+# code input, the x of the pair's taps and the pocket's two edges.
+proc pair {x {fingers 1}} {
+    global p_top p_low p_pad hole_top n_top n_low rail_y cross_y
+    global c_top c_low c_pad branch_y d_top d_low d_mid d_pad ntap_y floor
+    global pull_up pull_down pass_p pass_n invert_p invert_n
+    set xb [expr {$x + 1.58}]
+    set tap [expr {$x + 0.79}]
+    set jog [expr {$n_top + 0.14}]
+    set spread [expr {($fingers - 1) * 0.44}]
+    set reach  [expr {$fingers == 1 ? 0.6 : 1.06}]
+
+    place $pull_up   $x  [expr {$p_low + 0.03}]
+    place $pull_up   $xb [expr {$p_low + 0.03}]
+    place $pass_p    $x  [expr {$c_low + 0.03}]
+    place $invert_p  $xb [expr {$c_low + 0.03}]
+    place $pass_n    $x  [expr {$d_low + 0.055}]
+    place $invert_n  $xb [expr {$d_top - 0.055}]
+
+    # Pull-ups to vdd
+    foreach source [list [expr {$x - 0.395}] [expr {$xb + 0.395}]] {
+        rect li [expr {$source - 0.085}] $ntap_y [expr {$source + 0.085}] $p_top
+    }
+
+    # Pull-downs to the pocket's tap and the rail. A second finger's gate
+    # is joined below the diffusion, and its source reaches the rail through
+    # its own via.
+    foreach column [list $x $xb] side {-1 1} {
+        place $pull_down $column [expr {$n_top - 0.5}]
+        if {$fingers == 1} continue
+        set second [expr {$column + $side * 0.44}]
+        place $pull_down $second [expr {$n_top - 0.5}]
+        rect poly [expr {min($column, $second) - 0.075}] [expr {$n_low - 0.28}] \
+            [expr {max($column, $second) + 0.075}] [expr {$n_low - 0.13}]
+        via1 [expr {$column + $side * 0.66}] $rail_y
+    }
+    if {$fingers == 2} {
+        wire m2 [expr {$x - 0.66}] $rail_y [expr {$xb + 0.66}] $rail_y 0.13
+    }
+    p_tap [expr {$tap - 0.155}] [expr {$n_top - 0.42}] [expr {$tap + 0.155}] $n_top
+    rect li [expr {$x + 0.135}] [expr {$rail_y - 0.085}] [expr {$xb - 0.135}] [expr {$rail_y + 0.085}]
+    mcon $tap $rail_y
+    via1 $tap $rail_y
+
+    # Each pull-down's gate runs up into its pull-up's gate contact. Two
+    # contacts would sit closer than the contact spacing.
+    foreach column [list $x $xb] {
+        rect poly [expr {$column - 0.075}] $n_top [expr {$column + 0.075}] $p_pad
+    }
+
+    # Outputs: each pull-down's drain jogs under its pull-up
+    rect m1 [expr {$x - 0.335}] $n_top [expr {$x - 0.105}] $hole_top
+    rect m1 [expr {$x - 0.335}] $jog [expr {$x + 0.51}] $hole_top
+    rect m1 [expr {$x + 0.28}] $jog [expr {$x + 0.51}] $p_low
+    rect m1 [expr {$xb + 0.105}] $n_top [expr {$xb + 0.335}] $hole_top
+    rect m1 [expr {$xb - 0.51}] $jog [expr {$xb + 0.335}] $hole_top
+    rect m1 [expr {$xb - 0.51}] $jog [expr {$xb - 0.28}] $p_low
+
+    # Split stage outputs up to the driver gates
+    foreach column [list $x $xb] side {-1 1} {
+        set edge [expr {$column + $side * $reach}]
+        set inner [expr {$column + $side * 0.22}]
+        mcon $edge $p_pad
+        rect li [expr {$edge + $side * 0.085}] [expr {$p_pad - 0.085}] [expr {$column + $side * 0.165}] [expr {$p_pad + 0.085}]
+        path m1 0.115 $edge $p_pad $edge $cross_y $inner $cross_y $inner $d_top
+    }
+
+    # Code input to the transmission gate and the inverter's gates
+    rect m1 [expr {$x + 0.105}] $floor [expr {$x + 0.335}] $c_top
+    rect m1 [expr {$x + 0.105}] [expr {$branch_y - 0.115}] [expr {$xb - 0.275}] [expr {$branch_y + 0.115}]
+    mcon [expr {$xb - 0.42}] $branch_y h
+    rect li [expr {$xb - 0.505}] [expr {$branch_y - 0.085}] $xb [expr {$branch_y + 0.085}]
+    rect li [expr {$xb - 0.165}] [expr {$d_top + 0.19}] [expr {$xb + 0.165}] [expr {$c_pad + 0.085}]
+    rect poly [expr {$xb - 0.165}] [expr {$d_top + 0.41}] [expr {$xb + 0.165}] [expr {$c_pad - 0.135}]
+
+    # Inverter source and the gate of the transmission gate's NMOS on vdd
+    via1 [expr {$xb - 0.27}] [expr {$c_low + 0.21}]
+    via2 [expr {$xb - 0.27}] [expr {$c_low + 0.21}]
+    rect li [expr {$x - 0.735}] [expr {$d_pad - 0.085}] $x [expr {$d_pad + 0.085}]
+    supply [expr {$x - 0.65}] $d_pad
+
+    # Substrate tap, the inverter's source and the transmission gate's PMOS
+    # gate on vss
+    p_tap [expr {$tap - 0.155}] $d_low [expr {$tap + 0.155}] $d_top
+    rect li [expr {$tap - 0.165}] [expr {$d_mid - 0.085}] [expr {$xb - 0.135}] [expr {$d_mid + 0.085}]
+    rect li $x [expr {$c_pad - 0.085}] [expr {$tap + 0.085}] [expr {$c_pad + 0.085}]
+    rect li [expr {$tap - 0.085}] $d_mid [expr {$tap + 0.085}] $c_pad
+    mcon $tap $d_mid
+    via1 $tap $d_mid
+
+    return [list [expr {$x + 0.395}] [expr {$xb - 0.395}] [expr {$x + 0.22}] $tap \
+        [expr {$x - 0.705 - $spread}] [expr {$xb + 0.705 + $spread}]]
+}
+
+# Bit pairs under their on gates, each on gate followed by an off gate of
+# the same bit. Bit 3 takes its second group's gates, which leaves room for
+# the second fingers of bit 4's pull-downs.
+set inputs [dict create]
+set pon_taps {}
+set pon_edges {}
+foreach bit {4 3 2 1 0} on {28 36 52 56 60} fingers {2 1 1 1 1} {
+    set x [expr {[steer_gate $on] - 0.395}]
+    lassign [pair $x $fingers] x_on x_off code tap left right
+    wire m1 $x_on $p_top $x_on [expr {$on_y - 0.145}]
     mcon $x_on $on_y
-    mcon [expr {$x_on + 1.58}] $off_y
-    lassign [driver $x_on [expr {$on_y - 0.145}] [expr {$off_y - 0.145}]] input a b
-    dict set inputs code$bit $input
-    lappend pon_xs $a $b
+    wire m1 $x_off $p_top $x_off [expr {$off_y - 0.145}]
+    mcon $x_off $off_y
+    dict set inputs code$bit $code
+    lappend pon_taps $tap
+    lappend pon_edges $left $right
 }
 
-# Select: its outputs drive the cal and out cascode gates
-set x_on [expr {$cal_x + 0.395}]
-mcon $x_on $off_y
-rect li [expr {$cal_x + 1.185}] [expr {$off_y - 0.085}] [expr {$x_on + 1.665}] [expr {$off_y + 0.085}]
-mcon [expr {$x_on + 1.58}] $off_y
-lassign [driver $x_on [expr {$off_y - 0.145}] [expr {$off_y - 0.145}]] input a b
-dict set inputs sel $input
-set pout_xs [list $a $b]
+# The select pair sits one gate pitch left of the cascodes, so that its
+# pocket stays inside the block. The cal gate's pad is drawn out to its
+# driver, and the out gate is reached by a jog.
+set cal_gate [expr {$cal_x + 0.395}]
+set out_gate [expr {$cal_x + 1.185}]
+set select_x [expr {$cal_gate - 1.185}]
+lassign [pair $select_x] cal_drive out_drive code pout_tap left right
+set pout_edges [list $left $right]
+dict set inputs sel $code
+wire m1 $cal_drive $p_top $cal_drive [expr {$off_y - 0.145}]
+mcon $cal_drive $off_y
+rect li [expr {$cal_drive - 0.085}] [expr {$off_y - 0.085}] $cal_gate [expr {$off_y + 0.085}]
+path m1 0.115 $out_drive $p_top $out_drive -3.4 $out_gate -3.4 $out_gate [expr {$off_y - 0.145}]
+mcon $out_gate $off_y
 
 # Output and comparison nets leave at once, away from the rails and the
 # summing node.
 wire m1 $out_x [expr {$strip_low + 0.21}] [expr {$stack + 0.5}] [expr {$strip_low + 0.21}]
-set cal_column [expr {$cal_x - 1.5}]
+set cal_column 35.0
 wire m1 $cal_column [expr {$strip_low + 0.21}] $cal_x [expr {$strip_low + 0.21}]
 wire m1 $cal_column $floor $cal_column [expr {$strip_low + 0.325}]
+
+# Substrate rail
+set vss_x [lindex $pon_taps 0]
+rect m2 [expr {$vss_x - 0.18}] [expr {$d_mid - 0.13}] [expr {$pout_tap + 0.18}] [expr {$d_mid + 0.13}]
+wire m1 $vss_x $floor $vss_x $d_mid
 
 # Taps
 n_tap [expr {$strip_x - 0.5}] [expr {$stack}] $ntap_y
 supply 20.0 $ntap_y
 supply 30.0 $ntap_y
 
-# The well covers the block but for p-substrate islands under the NMOS
-# drivers, each with its own tap, so that the summing node and the tails
-# see as little substrate as possible. Islands closer than the well's
-# minimum width are merged.
-set spans {}
-foreach xa $islands {
-    lappend spans [list [expr {$xa - 0.705}] [expr {$xa + 2.46}]]
+# ----------------------------------------------------------------------------
+# Wells
+# ----------------------------------------------------------------------------
+# The vdd well covers the block down to row D. Each rail's pull-downs sit in
+# an isolated p-well on that rail, inside a deep n-well that the vdd well
+# rings, so that their bodies and junctions face the rail and vdd rather than
+# the substrate. The comparison net keeps the vdd well under it to the pin.
+rect nwell [expr {-$stack - 0.6}] $well_low [expr {$stack + 0.6}] [expr {$ceiling + 0.1}]
+rect nwell [expr {$cal_column - 0.5}] $floor [expr {$cal_column + 0.5}] $well_low
+foreach edges [list $pon_edges $pout_edges] {
+    set x1 [tcl::mathfunc::min {*}$edges]
+    set x2 [tcl::mathfunc::max {*}$edges]
+    rect dnwell [expr {$x1 - 1.03}] $deep_low [expr {$x2 + 1.03}] $deep_top
+    clear nwell $x1 $hole_low $x2 $hole_top
 }
-lset spans end 1 [expr {$stack + 0.7}]
-set merged {}
-foreach span [lsort -real -index 0 $spans] {
-    if {[llength $merged] && [lindex $span 0] - [lindex $merged end 1] < 1.0} {
-        lset merged end 1 [lindex $span 1]
-    } else {
-        lappend merged $span
-    }
-}
-rect nwell [expr {-$stack - 0.6}] [expr {$floor - 0.1}] [expr {$stack + 0.6}] [expr {$ceiling + 0.1}]
-foreach span $merged {
-    lassign $span x1 x2
-    clear nwell $x1 [expr {$floor - 0.1}] $x2 $well_y
-    set x1 [expr {$x1 + 0.135}]
-    set x2 [expr {min($x2 - 0.135, $stack + 0.3)}]
-    rect psd $x1 [expr {$ptap_y - 0.205}] $x2 [expr {$ptap_y + 0.205}]
-    rect psc [expr {$x1 + 0.2}] [expr {$ptap_y - 0.085}] [expr {$x2 - 0.2}] [expr {$ptap_y + 0.085}]
-}
-rect li [expr {[lindex $islands 0] - 0.575}] [expr {$ptap_y - 0.085}] [expr {[lindex $islands end] + 2.33}] [expr {$ptap_y + 0.085}]
-set vss_x [expr {[lindex $islands 0] + 0.9}]
-mcon $vss_x $ptap_y
-rect m1 [expr {$vss_x - 0.115}] [expr {$ptap_y - 0.25}] [expr {$vss_x + 0.115}] [expr {$ptap_y + 0.25}]
 
 # ----------------------------------------------------------------------------
 # Straps
@@ -595,20 +676,27 @@ wire m1 $x [pad_y 1] $x $ceiling 0.13
 # ----------------------------------------------------------------------------
 # Supply plate, decoupling and rails
 # ----------------------------------------------------------------------------
-# Metal 3 on vdd covers the array, the summing and tail tracks and the
-# steering, and is the bottom plate of both capacitors. The out and cal
-# nets stay outside it.
+# Metal 3 on vdd covers the array, the summing and tail tracks, the steering
+# and the drivers, and is the bottom plate of both capacitors. The out and
+# cal nets stay outside it, so the select's split stage takes a low plate of
+# its own, fed by a metal 2 strap under the cal column.
 set plate_right 33.8
+set strap_y     -6.9
 rect m3 [expr {-$stack - 0.3}] [expr {$sum_y - 0.46}] [expr {$stack + 0.3}] $ceiling
-rect m3 [expr {-$stack - 0.3}] [expr {$floor + 0.2}] $plate_right [expr {$sum_y - 0.46}]
+rect m3 [expr {-$stack - 0.3}] $floor $plate_right [expr {$sum_y - 0.46}]
+rect m3 [expr {$cal_column + 0.7}] $floor [expr {$select_x + 2.0}] [expr {$hole_low + 0.1}]
+wire m2 [expr {$plate_right - 0.4}] $strap_y [expr {$cal_column + 1.3}] $strap_y 0.14
+via2 [expr {$plate_right - 0.4}] $strap_y
+via2 [expr {$cal_column + 1.3}] $strap_y
 
-set pon_x  -38.0
-set pout_x 34.6
-clear m3 [expr {$pon_x - 0.7}] [expr {$rail_y - 0.7}] [expr {$pon_x + 0.7}] [expr {$rail_y + 0.7}]
-foreach x [list $pon_x $pout_x] xs [list $pon_xs $pout_xs] {
-    lappend xs $x
-    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {$rail_y - 0.13}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] [expr {$rail_y + 0.13}]
+# Rails along row B, each up to metal 4 within its capacitor's span
+set pon_x  -4.5
+set pout_x 29.0
+foreach x [list $pon_x $pout_x] taps [list $pon_taps [list $pout_tap]] {
+    lappend taps $x
+    rect m2 [expr {[tcl::mathfunc::min {*}$taps] - 0.18}] [expr {$rail_y - 0.13}] \
+        [expr {[tcl::mathfunc::max {*}$taps] + 0.18}] [expr {$rail_y + 0.13}]
+    clear m3 [expr {$x - 0.7}] [expr {$rail_y - 0.7}] [expr {$x + 0.7}] [expr {$rail_y + 0.7}]
     via2 $x $rail_y
     via3 $x $rail_y
     rect m3 [expr {$x - 0.3}] [expr {$rail_y - 0.3}] [expr {$x + 0.3}] [expr {$rail_y + 0.3}]
@@ -623,19 +711,17 @@ delete
 place $capacitor -16.5 $cap_y
 place $capacitor 16.5 $cap_y
 
-# Top plates to their rails, the right one from below to pass the bottom
-# plate's strap
+# Top plates straight up from their rails
 set plate_low [expr {$cap_y - 14.0}]
-set under [expr {$cap_y - 15.8}]
-path m4 0.15 $pon_x $rail_y $pon_x $plate_low -30.5 $plate_low
-path m4 0.15 $pout_x $rail_y $pout_x $under 29.0 $under 29.0 $plate_low
+path m4 0.15 $pon_x $rail_y $pon_x $plate_low
+path m4 0.15 $pout_x $rail_y $pout_x $plate_low
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 set x [gate_x [dict get $columns pbias]]
 pin vdd   metal3 -1.0 [expr {$ceiling - 0.6}] 1.0 $ceiling 1
-pin vss   metal1 [expr {$vss_x - 0.115}] [expr {$ptap_y - 0.145}] [expr {$vss_x + 0.115}] [expr {$ptap_y + 0.145}] 2
+pin vss   metal1 [expr {$vss_x - 0.115}] $floor [expr {$vss_x + 0.115}] [expr {$floor + 0.3}] 2
 pin pbias metal1 [expr {$x - 0.13}] [expr {$ceiling - 0.4}] [expr {$x + 0.13}] $ceiling 3
 pin pon   metal4 [expr {$pon_x - 0.15}] [expr {$rail_y - 0.15}] [expr {$pon_x + 0.15}] [expr {$rail_y + 0.15}] 4
 pin pout  metal4 [expr {$pout_x - 0.15}] [expr {$rail_y - 0.15}] [expr {$pout_x + 0.15}] [expr {$rail_y + 0.15}] 5
