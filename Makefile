@@ -7,7 +7,7 @@ IVERILOG := iverilog -g2012 -Wall
 
 .PHONY: all cal flow layout extracted pictures plots test test-measure test-cal-table test-merge test-figures test-trial-charge test-states test-model test-logic test-flow \
         test-signoff-all test-sequencer test-cosim \
-        crossings saturation mismatch-typical mismatch-corners base-sweep clean
+        test-population crossings saturation mismatch-typical mismatch-corners population base-sweep clean
 
 all: $(BUILD)/sequencer.vvp $(BUILD)/model_codes.vvp $(BUILD)/model_mismatch.vvp extracted
 

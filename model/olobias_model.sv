@@ -17,7 +17,7 @@ module olobias_model (
   // --------------------------------------------------------------------------
   // The benches set these from held-code operating points of the transistors
   // and from a short run of the comparison node in the top (amps, volts,
-  // farads, coulombs, ohms). The defaults are the typical figures.
+  // farads, coulombs, ohms, seconds). The defaults are the typical figures.
   real base_amps [4];
   real step_amps [4][5];
   real copy_amps             = 188.0e-9;
@@ -30,6 +30,7 @@ module olobias_model (
   real latch_offset_volts    = -2.4e-3;
   real reset_charge_coulombs = 0.17e-15;
   real ladder_ohms           = 561e3;
+  real reset_hold_seconds    = 1.7e-6;
 
   initial begin
     for (int branch = 0; branch < 4; branch++) begin
@@ -45,7 +46,7 @@ module olobias_model (
   // --------------------------------------------------------------------------
   // One figure a line, name then value: base0 .. base3, step0_0 .. step3_4
   // (branch, bit), copy, half_step, leak, vref, node_farads, latch_offset,
-  // reset_charge and ladder_ohms, each exactly once.
+  // reset_charge, ladder_ohms and reset_hold, each exactly once.
   task automatic load_figures(input string path);
     int    file;
     int    count;
@@ -56,7 +57,7 @@ module olobias_model (
     string name;
     real   value;
 
-    bit [31:0] seen;
+    bit [32:0] seen;
 
     seen = '0;
     file = $fopen(path, "r");
@@ -107,6 +108,12 @@ module olobias_model (
       end else if (name == "ladder_ohms") begin
         ladder_ohms = value;
         index = 31;
+      end else if (name == "reset_hold") begin
+        if (!(value >= 0.0)) begin
+          $fatal(1, "olobias_model: reset_hold of %g s in %s is negative", value, path);
+        end
+        reset_hold_seconds = value;
+        index = 32;
       end else begin
         $fatal(1, "olobias_model: unknown figure %s in %s", name, path);
       end
@@ -177,10 +184,9 @@ module olobias_model (
     return volts;
   endfunction
 
-  // While the reset switch is closed (sa_clk high or the copy off) the node
-  // sits on vref, and its net current flows into the ladder. With no branch
-  // selected the copy pulls vref down, and the node leaves its reset from
-  // there while vref recovers in tens of ns.
+  // While the reset switch is closed (sa_clk high, during the hold or with the
+  // copy off) the node sits on vref, and its net current flows into the
+  // ladder. With no branch selected the copy pulls vref down.
   function automatic real reset_volts();
     return clamped(vref_volts + node_amps * ladder_ohms);
   endfunction
@@ -200,6 +206,31 @@ module olobias_model (
   endtask
 
   // --------------------------------------------------------------------------
+  // Reset hold
+  // --------------------------------------------------------------------------
+  // The reset stays closed for reset_hold after sa_clk falls, because the code
+  // and select change on that edge. Every fall schedules its own release and
+  // only the latest one counts, so a short sa_clk pulse cannot open it early.
+  bit ready      = 1'b0;
+  int hold_count = 0;
+  int released   = 0;
+
+  always @(sa_clk) begin
+    if (sa_clk === 1'b0) begin
+      hold_count++;
+      released <= #(reset_hold_seconds * 1e9) hold_count;
+    end else begin
+      ready = 1'b0;
+    end
+  end
+
+  always @(released) begin
+    if (released == hold_count && sa_clk === 1'b0) begin
+      ready = 1'b1;
+    end
+  end
+
+  // --------------------------------------------------------------------------
   // Latch
   // --------------------------------------------------------------------------
   // The latch resolves on the rising edge of sa_clk, before the node is reset.
@@ -211,14 +242,14 @@ module olobias_model (
 
   initial cmp = 1'b0;
 
-  always @(code or sel or copy_en or sa_clk) begin
+  always @(code or sel or copy_en or sa_clk or ready) begin
     advance();
     if (sa_clk && !strobe_last) begin
       cmp <= (node_volts - vref_volts > latch_offset_volts);
     end
     strobe_last = sa_clk;
-    opening     = resetting && !(sa_clk || !copy_en);
-    resetting   = sa_clk || !copy_en;
+    opening     = resetting && !(sa_clk || !copy_en || !ready);
+    resetting   = sa_clk || !copy_en || !ready;
     if (opening) begin
       node_volts = clamped(node_volts + reset_charge_coulombs / node_farads);
     end

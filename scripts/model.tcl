@@ -164,13 +164,22 @@ let v_resistor = v(xdut.xmaster.xcore.rsrc)
 # ----------------------------------------------------------------------------
 # The latch's trip point: the node is driven through 100 kOhm, so that it
 # keeps its own capacitance against the latch's kickback, and stepped through
-# vref while the latch is strobed every 2 us. The drive's levels are volts
+# vref while the latch is strobed every 5 us. The drive's levels are volts
 # above a third of the supply. They sit about 20 mV high, because the copy
 # draws its current through the 100 kOhm, and lie closest together where the
 # nominal trip point (about -5 mV) is. A mismatch draw moves it by tens of mV.
+# Each strobe lasts 1 us and comes 4 us after the one before, because the
+# reset stays closed for its hold after the strobe (2.6 us at slow_cold), and
+# a strobe with the reset still closed would read the node tied to vref.
 set trip_start  100e-6
-set trip_period 2e-6
+set trip_period 5e-6
+set trip_high   1e-6
 set trip_levels {-0.059 -0.035 -0.019 -0.007 0.003 0.011 0.018 0.025 0.033 0.043 0.057 0.081}
+
+proc trip_strobe {index} {
+    global trip_start trip_period trip_high
+    expr {$trip_start + ($index + 1) * $trip_period - $trip_high}
+}
 
 # Then the node is let go with the reset closed and no branch selected, so
 # that the copy pulls vref down. Branch 0 is selected as the reset opens and
@@ -180,8 +189,10 @@ set trip_levels {-0.059 -0.035 -0.019 -0.007 0.003 0.011 0.018 0.025 0.033 0.043
 # takes back the branch's difference from the node's sink that the held deck
 # gives, because a calibrated branch may lie up to a step under the copy and
 # the half step, which at fast_hot ramps the node most of the way to a clamp
-# in one window. The other branches hold code 15. Every cycle is read early
-# and late in its integration window.
+# in one window. The other branches hold code 15. In every cycle the reset
+# opens a hold after sa_clk falls, so each cycle's release is timed, and the
+# node is read early, a fixed time after that release, and late, just before
+# sa_clk rises again.
 set node_period    [expr {1.0 / 32768}]
 set node_start     340e-6
 set node_early     0.5e-6
@@ -245,11 +256,11 @@ proc node_deck {code code3 centring injection compensation} {
         [expr {[node_edge 3] + 1e-9}] [expr {$centring + $compensation}]]
     append text "iadd    0      xdut.cal [pwl_text $points]\n\n"
 
-    # latch clock, each drive level strobed in the second half of its 2 us
+    # latch clock, each drive level strobed at the end of its period
     set points [list 0 0]
     set index 0
     foreach level $trip_levels {
-        set rise [expr {$trip_start + $index * $trip_period + $trip_period / 2}]
+        set rise [trip_strobe $index]
         set fall [expr {$trip_start + ($index + 1) * $trip_period}]
         lappend points $rise 0 [expr {$rise + 1e-9}] {{vdd}} $fall {{vdd}} [expr {$fall + 1e-9}] 0
         incr index
@@ -277,29 +288,38 @@ vd_done     d_done     0 0
     append text $harness_lines
 
     set finish [expr {[node_edge 3] + $half + 2e-6}]
+    append text ".csparam half_supply = {vdd/2}\n"
     append text ".control\n"
-    append text "save xdut.cal xdut.xcompare.vref cmp vdd\n"
+    append text "save xdut.cal xdut.xcompare.vref xdut.xcompare.reset sa_clk cmp vdd\n"
     append text "tran 100n [format %.9g $finish] 0 500n uic\n"
     append text "let difference = v(xdut.cal) - v(xdut.xcompare.vref)\n"
     set names {}
     set index 0
     foreach level $trip_levels {
-        set rise [expr {$trip_start + $index * $trip_period + $trip_period / 2}]
-        append text "meas tran trip_difference$index find difference at=[format %.9g [expr {$rise - 5e-9}]]\n"
+        set rise [trip_strobe $index]
+        set before [format %.9g [expr {$rise - 5e-9}]]
+        append text "meas tran trip_difference$index find difference at=$before\n"
+        append text "meas tran trip_reset$index find v(xdut.xcompare.reset) at=$before\n"
         append text "meas tran trip_cmp$index find v(cmp) at=[format %.9g [expr {$rise + 500e-9}]]\n"
-        lappend names trip_difference$index trip_cmp$index
+        lappend names trip_difference$index trip_reset$index trip_cmp$index
         incr index
     }
+
+    # hold from sa_clk's fall to the reset's, and the readings
     foreach cycle {0 1 2 3} {
-        set edge [node_edge $cycle]
-        append text "meas tran node${cycle}_early find difference at=[format %.9g [expr {$edge + $node_early}]]\n"
-        append text "meas tran node${cycle}_late find difference at=[format %.9g [expr {$edge + $node_late}]]\n"
-        lappend names node${cycle}_early node${cycle}_late
+        set after [format %.9g [expr {[node_edge $cycle] - 1e-6}]]
+        append text "meas tran sa_fall$cycle when v(sa_clk)=\$&half_supply fall=1 td=$after\n"
+        append text "meas tran release$cycle when v(xdut.xcompare.reset)=\$&half_supply fall=1 td=$after\n"
+        append text "let node${cycle}_hold = release$cycle - sa_fall$cycle\n"
+        append text "let early$cycle = release$cycle + [format %.9g $node_early]\n"
+        append text "let late$cycle = sa_fall$cycle + [format %.9g $node_late]\n"
+        append text "meas tran node${cycle}_early find difference at=\$&early$cycle\n"
+        append text "meas tran node${cycle}_late find difference at=\$&late$cycle\n"
+        lappend names node${cycle}_hold node${cycle}_early node${cycle}_late
     }
     set edge [node_edge 0]
     append text "meas tran reset_vref avg v(xdut.xcompare.vref) from=[format %.9g [expr {$edge - 3e-6}]] to=[format %.9g [expr {$edge - 200e-9}]]\n"
-    set edge [node_edge 1]
-    append text "meas tran free_vref avg v(xdut.xcompare.vref) from=[format %.9g [expr {$edge + 2e-6}]] to=[format %.9g [expr {$edge + $node_late}]]\n"
+    append text "meas tran free_vref avg v(xdut.xcompare.vref) from=\$&early1 to=\$&late1\n"
     append text "meas tran supply avg v(vdd) from=[format %.9g $trip_start] to=[format %.9g $trip_end]\n"
     lappend names reset_vref free_vref supply
 
@@ -497,7 +517,10 @@ measure::run {
     set calibration [calibrate]
     set words      [measure::need $calibration word0 word1 word2 word3]
     set calibrated [measure::need $calibration post0 post1 post2 post3]
-    puts "transistor codes: $words"
+    foreach branch {0 1 2 3} word $words {
+        measure::emit trans_code$branch $word
+    }
+    measure::emit trans_spread_pct [measure::spread_pct $calibrated]
 
     set raw [file join $folder held_steps_raw.txt]
     file delete -force $raw
@@ -507,10 +530,11 @@ measure::run {
 
     # comparison node about branch 0's code
     set node [node_run $held $figures [expr {int(round([lindex $words 0]))}]]
-    foreach name {node_farads latch_offset reset_charge ladder_ohms} {
+    foreach name {node_farads latch_offset reset_charge ladder_ohms reset_hold} {
         dict set figures $name [dict get $node $name]
     }
     write_figures [file join $folder figures.txt] $figures
+    measure::emit reset_hold_us    [expr {[dict get $node reset_hold] * 1e6}]
     measure::emit latch_offset_mv  [expr {[dict get $node latch_offset] * 1e3}]
     measure::emit reset_step_mv    [expr {[dict get $node reset_step] * 1e3}]
     measure::emit node_ff          [expr {[dict get $node node_farads] * 1e15}]
@@ -533,9 +557,14 @@ measure::run {
     set out [run_vvp $folder model_codes.vvp model_codes.txt +figures=[file join $folder figures.txt]]
     set model_run [measure::read_figures $out]
     set model_words [measure::need $model_run model_word0 model_word1 model_word2 model_word3]
-    puts "model codes: $model_words"
+    foreach branch {0 1 2 3} word $model_words {
+        measure::emit model_code$branch $word
+    }
+    set model_outputs [measure::need $model_run model_post0 model_post1 model_post2 model_post3]
+    measure::emit model_spread_pct [measure::spread_pct $model_outputs]
     measure::emit code_error_lsb [measure::worst_code_error $model_words $words]
     measure::emit code_exact [exact_codes $model_words $words]
+    measure::emit code_within [codes_within $model_words $words 1]
 
     # mismatch study about this corner's mean figures. The held spreads take
     # the 1/T scaling alone, and the base sweep adds the bases' change

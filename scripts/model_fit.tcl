@@ -35,17 +35,22 @@ proc model_amps {figures branch code} {
     return $amps
 }
 
-# Number of branches whose two codes are equal, the codes checked as for the
-# code error
-proc exact_codes {codes references} {
+# Number of branches whose two codes differ by at most a number of steps, the
+# codes checked as for the code error
+proc codes_within {codes references steps} {
     measure::worst_code_error $codes $references
-    set exact 0
+    set steps [measure::number $steps "codes_within steps"]
+    set count 0
     foreach code $codes reference $references {
-        if {round($code) == round($reference)} {
-            incr exact
+        if {abs(round($code) - round($reference)) <= $steps} {
+            incr count
         }
     }
-    return $exact
+    return $count
+}
+
+proc exact_codes {codes references} {
+    codes_within $codes $references 0
 }
 
 # The mismatch study draws about the mean of the four branches
@@ -62,7 +67,7 @@ proc branch_means {figures} {
             dict set means $key [expr {$sum / 4.0}]
         }
     }
-    foreach name {copy half_step leak vref node_farads latch_offset reset_charge ladder_ohms} {
+    foreach name {copy half_step leak vref node_farads latch_offset reset_charge ladder_ohms reset_hold} {
         dict set means $name [dict get $figures $name]
     }
     return $means
@@ -82,13 +87,19 @@ proc write_figures {path figures} {
 # Comparison node
 # ----------------------------------------------------------------------------
 # Strobe readings of the node deck as a list of differences and a list of
-# cmp levels
+# cmp levels. The reset must have opened before each strobe, or else the
+# difference is the closed switch's and not the drive's.
 proc trip_readings {node count} {
+    set supply [measure::need $node supply]
     set differences {}
     set levels {}
     for {set index 0} {$index < $count} {incr index} {
         lappend differences [measure::need $node trip_difference$index]
         lappend levels [measure::need $node trip_cmp$index]
+        set reset [measure::need $node trip_reset$index]
+        if {$reset > 0.5 * $supply} {
+            error "trip_readings: the reset was still closed ($reset V) at strobe $index"
+        }
     }
     list $differences $levels
 }
@@ -125,16 +136,20 @@ proc latch_trip {differences levels supply} {
     expr {($highest_low + $lowest_high) / 2.0}
 }
 
-# Node figures from the node deck. Cycles 1 and 2 integrate branch 0 at one
-# code, cycle 2 with a known current added, and each is read early and late
-# in its window. The added current over the change of slope is the node's
-# capacitance, and cycle 1 extrapolated back to the opening gives the reset's
-# step. With no branch selected the copy pulls vref down through the closed
-# reset, and that drop over the node's sink is the ladder's resistance.
+# Node figures from the node deck. Each cycle's reset opens a hold after
+# sa_clk falls, and the deck reads the node early, a fixed time after that
+# release, and late, a fixed time after the fall. Cycles 1 and 2 integrate
+# branch 0 at one code, cycle 2 with a known current added. The added current
+# over the change of slope is the node's capacitance, and cycle 1
+# extrapolated back to its release is the reset's step. With no branch
+# selected the copy pulls vref down through the closed reset, and that drop
+# over the node's sink is the ladder's resistance. The mean hold of the four
+# cycles is the model's reset hold.
 # Two readings are kept for the record. first_error is cycle 0's late reading
-# against the prediction from these figures, since cycle 0 starts from that
-# drop. code_kick is cycle 3's late reading less cycle 1's, since cycle 3
-# toggles the MSB and an ideal current takes its step back.
+# against the prediction from these figures. Cycle 0 follows the drop, which
+# has recovered by the end of the hold, so it is predicted as cycle 1.
+# code_kick is cycle 3's late reading less cycle 1's, since cycle 3 toggles
+# the MSB and an ideal current takes its step back.
 proc node_figures {node sink injection early late window} {
     foreach name {sink injection early late window} {
         set $name [measure::number [set $name] "node_figures $name"]
@@ -148,9 +163,9 @@ proc node_figures {node sink injection early late window} {
     if {$sink <= 0} {
         error "node_figures: node sink of $sink A"
     }
-    # Cycle 0 feeds only a figure for the record, and it starts from vref's
-    # droop, which can leave it against a clamp when the branch is far from
-    # the copy, so only the fitted cycles must stay clear of the clamps.
+
+    # Cycle 0 feeds only a figure for the record, so only the fitted cycles
+    # must stay clear of the clamps.
     set readings {}
     foreach cycle {0 1 2 3} {
         foreach when {early late} {
@@ -160,11 +175,20 @@ proc node_figures {node sink injection early late window} {
             }
             dict set readings $cycle $when $value
         }
+        set hold [measure::need $node node${cycle}_hold]
+        if {$hold <= 0} {
+            error "node_figures: cycle $cycle's reset opened $hold s after sa_clk fell"
+        }
+        if {$hold + $early >= $late} {
+            error "node_figures: cycle $cycle's hold of $hold s leaves the early reading at or after the late one"
+        }
+        dict set readings $cycle span [expr {$late - $hold - $early}]
+        dict set readings $cycle hold $hold
     }
     lassign [measure::need $node reset_vref free_vref] reset_vref free_vref
 
-    set slope1 [expr {([dict get $readings 1 late] - [dict get $readings 1 early]) / ($late - $early)}]
-    set slope2 [expr {([dict get $readings 2 late] - [dict get $readings 2 early]) / ($late - $early)}]
+    set slope1 [expr {([dict get $readings 1 late] - [dict get $readings 1 early]) / [dict get $readings 1 span]}]
+    set slope2 [expr {([dict get $readings 2 late] - [dict get $readings 2 early]) / [dict get $readings 2 span]}]
     if {$injection * ($slope2 - $slope1) <= 0} {
         error "node_figures: an added [expr {$injection * 1e9}] nA moved the slope from $slope1 to $slope2 V/s"
     }
@@ -179,9 +203,13 @@ proc node_figures {node sink injection early late window} {
     set start [expr {[dict get $readings 1 early] - $slope1 * $early}]
     set step  [expr {$start - $slope1 * $farads * $ohms}]
 
-    set predicted [expr {($reset_vref - $free_vref) + $step + $slope1 * $late}]
+    set hold 0.0
+    foreach cycle {0 1 2 3} {
+        set hold [expr {$hold + [dict get $readings $cycle hold] / 4.0}]
+    }
+    set predicted [expr {$start + $slope1 * ($late - [dict get $readings 0 hold])}]
     dict create node_farads $farads reset_charge [expr {$step * $farads}] ladder_ohms $ohms \
-        reset_step $step first_error [expr {[dict get $readings 0 late] - $predicted}] \
+        reset_hold $hold reset_step $step first_error [expr {[dict get $readings 0 late] - $predicted}] \
         code_kick [expr {[dict get $readings 3 late] - [dict get $readings 1 late]}]
 }
 

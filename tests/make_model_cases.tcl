@@ -55,9 +55,11 @@ write_lines model_held_garbled.txt [string map {"= 1.8800000000e-07" "= 1.88e-07
 # Eight strobes, cmp low up to -10 mV and high from +5 mV, so the trip point
 # is -2.5 mV. The node has 160 fF, the ladder 500 kOhm against a sink of
 # 189 nA, the reset leaves +2 mV, branch 0 nets -1 nA and 1.5 nA is added in
-# cycle 2. Cycle 0 ends 4 mV above its prediction and cycle 3 20 mV below
-# cycle 1. Reads at 0.5 us and 15.1588 us of a 15.2588 us window.
-proc node_readings {step injection net first_error kick} {
+# cycle 2. The resets open 1.0, 1.2, 0.8 and 1.0 us after sa_clk falls in
+# cycles 0 to 3. Cycle 0 ends 4 mV above its prediction and cycle 3 20 mV
+# below cycle 1. The early reading is 0.5 us after the release and the late
+# one 15.1588 us after the fall, in a 15.2588 us window.
+proc node_readings {step injection net first_error kick holds} {
     set farads 160e-15
     set ohms   500e3
     set sink   189e-9
@@ -68,21 +70,27 @@ proc node_readings {step injection net first_error kick} {
     foreach difference {-0.045 -0.021 -0.01 0.005 0.012 0.02 0.03 0.05} \
             level {0 0 0 1.8 1.8 1.8 1.8 1.8} index {0 1 2 3 4 5 6 7} {
         lappend lines [format "trip_difference%d = %.10e" $index $difference]
+        lappend lines [format "trip_reset%d = %.10e" $index 0.0]
         lappend lines [format "trip_cmp%d = %.10e" $index $level]
     }
+    lassign $holds hold0 hold1 hold2 hold3
     set droop  [expr {-$sink * $ohms}]
     set start  [expr {$step + $net * $ohms}]
     set slope1 [expr {$net / $farads}]
     set slope2 [expr {($net + $injection) / $farads}]
     set readings [list \
-        node0_early [expr {$droop + $step + $slope1 * $early}] \
-        node0_late  [expr {$droop + $step + $slope1 * $late + $first_error}] \
+        node0_hold  $hold0 \
+        node0_early [expr {$start + $slope1 * $early}] \
+        node0_late  [expr {$start + $slope1 * ($late - $hold0) + $first_error}] \
+        node1_hold  $hold1 \
         node1_early [expr {$start + $slope1 * $early}] \
-        node1_late  [expr {$start + $slope1 * $late}] \
+        node1_late  [expr {$start + $slope1 * ($late - $hold1)}] \
+        node2_hold  $hold2 \
         node2_early [expr {$start + $slope2 * $early}] \
-        node2_late  [expr {$start + $slope2 * $late}] \
+        node2_late  [expr {$start + $slope2 * ($late - $hold2)}] \
+        node3_hold  $hold3 \
         node3_early [expr {$start + $slope1 * $early - 0.01}] \
-        node3_late  [expr {$start + $slope1 * $late + $kick}] \
+        node3_late  [expr {$start + $slope1 * ($late - $hold1) + $kick}] \
         reset_vref  [expr {$free + $droop}] \
         free_vref   $free \
         supply      1.8]
@@ -92,20 +100,41 @@ proc node_readings {step injection net first_error kick} {
     return $lines
 }
 
-set lines [node_readings 0.002 1.5e-9 -1e-9 0.004 -0.02]
+# The line of one figure replaced
+proc replaced {lines name line} {
+    set index [lsearch -glob $lines "$name =*"]
+    if {$index < 0} {
+        error "no $name among the lines"
+    }
+    lreplace $lines $index $index $line
+}
+
+set holds {1.0e-6 1.2e-6 0.8e-6 1.0e-6}
+set lines [node_readings 0.002 1.5e-9 -1e-9 0.004 -0.02 $holds]
 write_lines model_node_good.txt $lines
 write_lines model_node_missing.txt [lsearch -all -inline -not -glob $lines node2_late*]
-write_lines model_node_garbled.txt [lreplace $lines 19 19 "node1_late = -9.3e-02V"]
+write_lines model_node_garbled.txt [replaced $lines node1_late "node1_late = -9.3e-02V"]
+write_lines model_node_no_hold.txt [lsearch -all -inline -not -glob $lines node1_hold*]
+write_lines model_node_hold_garbled.txt [replaced $lines node2_hold "node2_hold = 8.0e-07s"]
 
-# reset step of -3 mV, 1.5 nA taken away from a branch netting +0.8 nA
-write_lines model_node_negative.txt [node_readings -0.003 -1.5e-9 0.8e-9 -0.004 0.015]
+# strobe 5 with the reset still closed
+write_lines model_node_trip_reset.txt [replaced $lines trip_reset5 "trip_reset5 = 1.7900000000e+00"]
+
+# cycle 1's release timed before its fall, as if the two crossings were
+# swapped
+write_lines model_node_hold_swapped.txt [replaced $lines node1_hold "node1_hold = -1.2000000000e-06"]
+
+# reset step of -3 mV, 1.5 nA taken away from a branch netting +0.8 nA, and
+# holds near slow_cold's
+write_lines model_node_negative.txt \
+    [node_readings -0.003 -1.5e-9 0.8e-9 -0.004 0.015 {1.77e-6 1.75e-6 1.79e-6 1.77e-6}]
 
 # cycle 0, which is only recorded, ends 0.2 V under its prediction, against a
 # clamp
-write_lines model_node_first_clamped.txt [node_readings 0.002 1.5e-9 -1e-9 -0.2 -0.02]
+write_lines model_node_first_clamped.txt [node_readings 0.002 1.5e-9 -1e-9 -0.2 -0.02 $holds]
 
 # cycle 1 ends against the low clamp
-write_lines model_node_clamped.txt [node_readings 0.002 1.5e-9 -3e-9 0.004 -0.02]
+write_lines model_node_clamped.txt [node_readings 0.002 1.5e-9 -3e-9 0.004 -0.02 $holds]
 
 # ----------------------------------------------------------------------------
 # Cells

@@ -58,6 +58,7 @@ proc full_figures {} {
     dict set figures latch_offset -2e-3
     dict set figures reset_charge 3e-16
     dict set figures ladder_ohms 5e5
+    dict set figures reset_hold 1e-6
     return $figures
 }
 
@@ -86,6 +87,7 @@ proc test_branch_means_node {} {
     expect_close [dict get $means latch_offset] -2e-3
     expect_close [dict get $means reset_charge] 3e-16
     expect_close [dict get $means ladder_ohms] 5e5
+    expect_close [dict get $means reset_hold] 1e-6
 }
 
 proc test_exact_codes {} {
@@ -93,6 +95,15 @@ proc test_exact_codes {} {
     expect_equal [exact_codes {0 31} {1 30}] 0
     expect_error {exact_codes {15 16} {15}} "*2 codes but 1 references*"
     expect_error {exact_codes {15 32} {15 15}} "*32.0 is not a 5-bit code*"
+}
+
+proc test_codes_within {} {
+    expect_equal [codes_within {15 16 13.0 31} {15.0 15 15 30} 1] 3
+    expect_equal [codes_within {15 14 17 0} {15 15 15 1} 1] 3
+    expect_equal [codes_within {15 14 17 0} {15 15 15 1} 2] 4
+    expect_error {codes_within {15 16} {15} 1} "*2 codes but 1 references*"
+    expect_error {codes_within {15 -1} {15 15} 1} "*-1.0 is not a 5-bit code*"
+    expect_error {codes_within {15 15} {15 15} x} "*\"x\" is not a number*"
 }
 
 # model_held_warm.txt: every current 10% higher, the bases 2% higher again
@@ -115,7 +126,10 @@ proc test_fit_rejects {} {
 # ----------------------------------------------------------------------------
 # model_node_good.txt: cmp low up to -10 mV and high from +5 mV, a node of
 # 160 fF, a ladder of 500 kOhm against a sink of 189 nA, a reset step of
-# +2 mV, cycle 0 4 mV above its prediction and cycle 3 20 mV below cycle 1.
+# +2 mV, resets opening 1.0, 1.2, 0.8 and 1.0 us after sa_clk falls, cycle 0
+# 4 mV above its prediction and cycle 3 20 mV below cycle 1. The early
+# readings are 0.5 us after each release, the late ones 15.1588 us after each
+# fall.
 set node_early  0.5e-6
 set node_late   15.1588e-6
 set node_window 15.2588e-6
@@ -144,24 +158,31 @@ proc test_trip_rejects {} {
     expect_error {latch_trip {-0.01 0.01} {0} 1.8}                  "*2 differences but 1 levels*"
     expect_error {latch_trip {-0.01 x} {0 1.8} 1.8}                 "*\"x\" is not a number*"
     expect_error {trip_readings [held model_node_good.txt] 9}       "*no \"trip_difference8\"*"
+    expect_error {trip_readings [held model_node_trip_reset.txt] 8} "*reset was still closed (1.79 V) at strobe 5*"
+    expect_error {trip_readings [dict remove [held model_node_good.txt] trip_reset2] 8} "*no \"trip_reset2\"*"
 }
 
+# Cycles 1 and 2 have unequal holds, so the figures come out only when each
+# is timed from its own release.
 proc test_node_known {} {
     set node [node_case model_node_good.txt 1.5e-9]
     expect_close [dict get $node node_farads]  160e-15
     expect_close [dict get $node ladder_ohms]  500e3
     expect_close [dict get $node reset_step]   2e-3
     expect_close [dict get $node reset_charge] 3.2e-16
+    expect_close [dict get $node reset_hold]   1e-6
     expect_close [dict get $node first_error]  4e-3
     expect_close [dict get $node code_kick]    -0.02
 }
 
-# A negative step, a current taken away and a branch above the threshold
+# A negative step, a current taken away, a branch above the threshold and
+# longer holds
 proc test_node_negative {} {
     set node [node_case model_node_negative.txt -1.5e-9]
     expect_close [dict get $node node_farads]  160e-15
     expect_close [dict get $node reset_step]   -3e-3
     expect_close [dict get $node reset_charge] -4.8e-16
+    expect_close [dict get $node reset_hold]   1.77e-6
     expect_close [dict get $node first_error]  -4e-3
     expect_close [dict get $node code_kick]    0.015
 }
@@ -185,6 +206,101 @@ proc test_node_rejects {} {
     set swapped [dict merge [held model_node_good.txt] {reset_vref 0.598 free_vref 0.5035}]
     expect_error {node_figures $swapped 189e-9 1.5e-9 $::node_early $::node_late $::node_window} \
         "*did not pull it down*"
+}
+
+proc test_node_hold_rejects {} {
+    expect_error {node_case model_node_no_hold.txt 1.5e-9}      "*no \"node1_hold\"*"
+    expect_error {held model_node_hold_garbled.txt}             "*\"8.0e-07s\" is not a number*"
+    expect_error {node_case model_node_hold_swapped.txt 1.5e-9} "*cycle 1's reset opened -1.2e-6 s after sa_clk fell*"
+    set zero [dict merge [held model_node_good.txt] {node3_hold 0}]
+    expect_error {node_figures $zero 189e-9 1.5e-9 $::node_early $::node_late $::node_window} \
+        "*cycle 3's reset opened 0 s after*"
+    set long [dict merge [held model_node_good.txt] {node2_hold 14.7e-6}]
+    expect_error {node_figures $long 189e-9 1.5e-9 $::node_early $::node_late $::node_window} \
+        "*cycle 2's hold of 14.7e-6 s leaves the early reading*"
+}
+
+# ----------------------------------------------------------------------------
+# Figures file and reset hold in the model
+# ----------------------------------------------------------------------------
+# The model's calibration bench reads a figures file. Every branch has a base
+# of 157 nA and steps of 2 to 32 nA against a copy of 188 nA, with no half
+# step, leakage, offset or ladder. A reset charge of 10 fC on 1 pF decides
+# a branch within 10 fC / (15.259 us - hold) under the copy as above it, so
+# holds of 0, 8.6 and 12.6 us end every branch at codes 15, 14 and 13.
+set codes_image [file join $here .. build model_codes.vvp]
+
+proc hold_figures {hold} {
+    set figures {}
+    foreach branch {0 1 2 3} {
+        dict set figures base$branch 157e-9
+        foreach bit {0 1 2 3 4} {
+            dict set figures step${branch}_$bit [expr {2e-9 * (1 << $bit)}]
+        }
+    }
+    dict set figures copy         188e-9
+    dict set figures half_step    0
+    dict set figures leak         0
+    dict set figures vref         0.6
+    dict set figures node_farads  1e-12
+    dict set figures latch_offset 0
+    dict set figures reset_charge 1e-14
+    dict set figures ladder_ohms  0
+    dict set figures reset_hold   $hold
+    return $figures
+}
+
+# Runs the calibration bench on a figures file and returns its figures
+proc model_codes {path} {
+    if {![file exists $::codes_image]} {
+        error "$::codes_image is missing (make all builds it)"
+    }
+    set out [file join [file dirname $path] codes.txt]
+    file delete -force $out
+    set failed [catch {exec vvp -n $::codes_image +figures=$path +out=$out 2>@1} output]
+    if {$failed || [regexp -line {^(FATAL|ERROR|Error).*$} $output]} {
+        error "model calibration failed: $output"
+    }
+    measure::read_figures $out
+}
+
+proc figures_folder {} {
+    set folder [file join $::here .. build test_model]
+    file mkdir $folder
+    return $folder
+}
+
+proc test_model_hold_codes {} {
+    set path [file join [figures_folder] figures.txt]
+    foreach hold {0 8.6e-6 12.6e-6} code {15 14 13} {
+        write_figures $path [hold_figures $hold]
+        set codes [model_codes $path]
+        foreach branch {0 1 2 3} {
+            expect_close [measure::need $codes model_word$branch] $code 0.0
+        }
+    }
+}
+
+proc write_raw {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc test_model_figures_rejects {} {
+    set good [file join [figures_folder] good.txt]
+    write_figures $good [hold_figures 1e-6]
+    set lines [lsearch -all -inline -not -glob [measure::read_lines $good] reset_hold*]
+    set path [file join [figures_folder] bad.txt]
+
+    write_raw $path $lines
+    expect_error {model_codes $path} "*lacks required figures*"
+    write_raw $path [linsert $lines 0 "reset_hold 1e-6" "reset_hold 2e-6"]
+    expect_error {model_codes $path} "*figure reset_hold given twice*"
+    write_raw $path [linsert $lines 0 "reset_hold -1e-6"]
+    expect_error {model_codes $path} "*reset_hold of -1e-06 s*is negative*"
+    write_raw $path [linsert $lines 0 "reset_hold x"]
+    expect_error {model_codes $path} "*unreadable line*"
 }
 
 # ----------------------------------------------------------------------------

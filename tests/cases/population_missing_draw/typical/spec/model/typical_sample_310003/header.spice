@@ -1,0 +1,1 @@
+* typical sample 310003
