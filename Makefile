@@ -89,10 +89,11 @@ flow:
 # ----------------------------------------------------------------------------
 # Calibration at typical
 # ----------------------------------------------------------------------------
-# Mismatch sample 1 of the sign-off's seeds, the one with the widest untrimmed
-# spread of the ten at typical, and its table of codes and currents. The
-# nominal run that the rows without samples ask for runs beside it. CAL_DRAW=0
-# runs the nominal alone, and CAL_DRAW=N samples 1 to N with the table of N.
+# Mismatch sample 1 of the sign-off's ten seeds at typical, so that the table
+# of codes and currents shows the untrimmed and the calibrated spread side by
+# side. The nominal run that the rows without samples ask for runs beside it.
+# CAL_DRAW=0 runs the nominal alone, and CAL_DRAW=N samples 1 to N with the
+# table of N.
 CAL_DRAW ?= 1
 CAL_RUN  := typical$(if $(filter 0,$(CAL_DRAW)),,_sample_$(CAL_DRAW))
 

@@ -464,9 +464,16 @@ stacks, 84 mV for the steering pairs and 70 mV for the out cascode.
 The sequencer samples cmp on the rising edge of clk. The latch clock is the
 inverted clock gated by an enable register, so the latch evaluates on the
 falling edge and its SR latch holds the result for the next rising edge.
-While clk is high the comparison node integrates the branch current less the
-copy and a half step for 15.26 us, and while clk is low it is held at vref, a
-third of vdd from a switched poly ladder.
+The code and select change on the rising edge, so the comparison node stays
+at vref, a third of vdd from a switched poly ladder, for a hold after it,
+and then integrates the branch current less the copy and a half step until
+the falling edge. The hold is a 50 fF capacitor charged by a copy of pon's
+diode, so it follows the master current: 1.66 us at typical, 2.53 us at
+slow_cold and 0.99 us at fast_hot (nominal cal runs on the schematic), which
+leaves a window of 12.7 to 14.3 us. By then every steering and select gate
+has reached its rail within a few ns and the rails have recovered from the
+gates' charge, so a trial's charge error stays under 0.05 of a step (section
+4). The decision's sign does not depend on the window's length.
 
 After a two-flop reset synchroniser, the sequencer waits two cycles with
 branch 0 already on the comparison node, so that the copy does not draw its
