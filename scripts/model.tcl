@@ -65,33 +65,6 @@ proc code_source {bit} {
     return "vd_code$bit d_code$bit 0 pwl($points)"
 }
 
-# The IP comes first, as in every deck, so that one seed draws the same
-# mismatch here as in the calibration.
-set dut_lines {
-xdut vdd 0 iout0 iout1 iout2 iout3 sel0 sel1 sel2 sel3
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
-+ copy_en sa_clk cmp olobias_trim
-
-vvdd   vdd   0 pwl(0 0 10u {vdd})
-vvdh   vdd_h 0 pwl(0 0 10u {vdd})
-vout0  iout0 0 pwl(0 0 10u 0.6)
-vout1  iout1 0 pwl(0 0 10u 0.6)
-vout2  iout2 0 pwl(0 0 10u 0.6)
-vout3  iout3 0 pwl(0 0 10u 0.6)
-ccmp   cmp   0 5f
-}
-
-set harness_lines {
-xharness vdd_h 0
-+ d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9
-+ d_code10 d_code11 d_code12 d_code13 d_code14 d_code15 d_code16 d_code17 d_code18 d_code19
-+ d_sel0 d_sel1 d_sel2 d_sel3 d_copy_en d_sa_clk d_done
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
-+ sel0 sel1 sel2 sel3 copy_en sa_clk done harness_cells
-}
-
 proc held_steps_deck {} {
     global folder step_codes dut_lines harness_lines
     set text [deck_head "olobias-trim held code steps"]

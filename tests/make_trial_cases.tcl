@@ -145,6 +145,23 @@ proc trialcase::write {name errors {columns {}}} {
     return [file join $path cal_wave]
 }
 
+# One column of a written case turned over about half of level
+proc trialcase::turn {path column level} {
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set out [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        lset fields $column [expr {$level - [lindex $fields $column]}]
+        lappend out [join [lmap field $fields {format " %-16.10g" $field}] ""]
+    }
+    set channel [open $path w]
+    fconfigure $channel -translation lf
+    puts $channel [join $out \n]
+    close $channel
+}
+
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
@@ -163,18 +180,7 @@ if {[info script] eq $::argv0} {
     }
     trialcase::write trial_no_code7 {} $names
 
-    set path [trialcase::write trial_reset_inverted {}]
-    set lines [split [string trimright [read [set channel [open $path r]]] \n] \n]
-    close $channel
-    set out [list [lindex $lines 0]]
-    foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        lset fields 2 [expr {1.8 - [lindex $fields 2]}]
-        lappend out [join [lmap field $fields {format " %-16.10g" $field}] ""]
-    }
-    set channel [open $path w]
-    puts $channel [join $out \n]
-    close $channel
+    trialcase::turn [trialcase::write trial_reset_inverted {}] 2 1.8
 
     # a garbled row
     set path [trialcase::write trial_garbled {}]
@@ -188,16 +194,5 @@ if {[info script] eq $::argv0} {
     close $channel
 
     # codes whose node falls as they rise: the node's polarity turned over
-    set path [trialcase::write trial_polarity {}]
-    set lines [split [string trimright [read [set channel [open $path r]]] \n] \n]
-    close $channel
-    set out [list [lindex $lines 0]]
-    foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        lset fields 1 [expr {1.2 - [lindex $fields 1]}]
-        lappend out [join [lmap field $fields {format " %-16.10g" $field}] ""]
-    }
-    set channel [open $path w]
-    puts $channel [join $out \n]
-    close $channel
+    trialcase::turn [trialcase::write trial_polarity {}] 1 1.2
 }
