@@ -7,7 +7,7 @@ IVERILOG := iverilog -g2012 -Wall
 
 .PHONY: all cal flow layout extracted pictures plots test test-measure test-cal-table test-merge test-figures test-trial-charge test-states test-model test-logic test-flow \
         test-signoff-all test-sequencer test-cosim \
-        test-population crossings saturation mismatch-typical mismatch-corners population base-sweep clean
+        test-population crossings saturation mismatch-typical mismatch-corners population population-typical population-corners base-sweep clean
 
 all: $(BUILD)/sequencer.vvp $(BUILD)/model_codes.vvp $(BUILD)/model_mismatch.vvp extracted
 
@@ -132,12 +132,17 @@ mismatch-corners: all
 # and fails when one of them failed.
 POPULATION_SEED ?= 31
 
-population: all
+# make -j2 population runs the two parts side by side, each on JOBS cores.
+population: population-typical population-corners
+	tclsh scripts/population.tcl $(BUILD)/population $(POPULATION_SEED) typical=50 slow_cold=16 fast_hot=16
+
+population-typical: all
 	-signoff sim $(CONFIG) model $(VIEW) --corner typical --samples 50 --seed $(POPULATION_SEED) -j $(JOBS) \
 	    --out $(BUILD)/population/typical
+
+population-corners: all
 	-signoff sim $(CONFIG) model $(VIEW) --corner slow_cold,fast_hot --samples 16 --seed $(POPULATION_SEED) -j $(JOBS) \
 	    --out $(BUILD)/population/corners
-	tclsh scripts/population.tcl $(BUILD)/population $(POPULATION_SEED) typical=50 slow_cold=16 fast_hot=16
 
 # ----------------------------------------------------------------------------
 # Tests
