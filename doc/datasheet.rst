@@ -681,21 +681,26 @@ following table.
        y vanish about the array centre, with dummy fingers at the row ends
        and drain-tied dummies beside each base's lone finger
    * - trim_array, one of four
-     - 81.0 x 57.4 um
-     - 4,648.6 um2, 43% gate density
+     - 81.0 x 59.6 um
+     - 4,826.8 um2, 42% gate density
      - rows of slots, each slot two strings back to back, on a
        point-symmetric plan, so every series position of every bit has its
        centroid on the array centre, with dummy rows; the pon and pout MIM
-       plates over the stacks, bottom plate on vdd
+       plates over the stacks, bottom plate on vdd; the six driver pairs in
+       a row below, their pull-downs in deep n-well pockets whose p-wells
+       are pon and pout
    * - sequencer
      - 65.3 x 65.3 um
      - 4,264 um2
      - 42 flip-flops and 265 cells (2,069 um2) after synthesis, 66%
        utilisation after routing, no router violation
 
-The mirror and the four trim arrays cover 19,669 um2, against 54,831 um2 in
-the revision before (15,299 um2 for the mirror and 9,883 um2 for each
-array). A static mirror that met 1.5% without trim would need 1,660 to
+The mirror and the four trim arrays cover 20,382 um2, against 19,669 um2
+before the drivers were rebuilt and 54,831 um2 before the output stage
+(15,299 um2 for the mirror and 9,883 um2 for each array). The drivers took
+the trim array from 57.4 to 59.6 um high. On its extraction pon has 1.8 fF
+of wiring to ground, against 3.5 fF before, and the pocket's p-well faces
+vdd's deep n-well, which Magic does not extract. A static mirror that met 1.5% without trim would need 1,660 to
 3,500 um2 of gate a base (the README's sizing table), about 15,200 to
 32,000 um2 drawn at this mirror's density. The master, cascode bias and
 comparison blocks are not drawn, and the top is not assembled, so the IP has
@@ -722,10 +727,12 @@ selected, to the comparison node. The node obeys
 
     C dv/dt = I_branch - (I_copy + I_half + I_leak)
 
-while the latch clock is low and the copy is on, and is bounded by the
-clamps of the comparison block. At each reset it is set to vref, less the
-droop that the net current gives across the ladder, plus the reset's charge
-over C. cmp is the sign of v - vref - V_offset on the rising edge of sa_clk.
+while the reset is open and the copy is on, and is bounded by the clamps of
+the comparison block. The reset closes on the rising edge of sa_clk and
+opens reset_hold after its falling edge. While closed it holds the node at
+vref, less the droop that the net current gives across the ladder, and as it
+opens it adds the reset's charge over C. cmp is the sign of v - vref -
+V_offset on the rising edge of sa_clk.
 
 The model bench takes its figures from the transistors at the same corner
 and seed. It first calibrates the top, as the cal bench does, then runs a
@@ -734,10 +741,13 @@ held deck of the same top and harness, with every branch at codes 0, 1, 2,
 The differences of the held outputs give each branch's base and its five
 steps, and the device currents give the copy, the half step and the leakage
 at the node. A short run of the comparison node then gives the latch offset
-(the node is stepped through vref while the latch is strobed), the node's
-capacitance (from an added current), the ladder's resistance and the
-reset's charge, with branch 0 at its calibrated code and an ideal current
-that takes back its difference from the copy. The model then runs a
+(the node is stepped through vref and the latch strobed every 5 us, long
+enough for the reset to open before each strobe, which the deck checks),
+the reset hold (from each cycle's latch precharge to the reset's release),
+the node's capacitance (from an added current, with each window read 0.5 us
+after its release and just before its strobe), the ladder's resistance and
+the reset's charge, with branch 0 at its calibrated code and an ideal
+current that takes back its difference from the copy. The model then runs a
 calibration with those figures, and its codes are compared with the
 transistors'. The fitted figures of the nominal run at typical are listed
 in the following table, from the sign-off run.
@@ -939,10 +949,14 @@ in the following table.
      - 10 us supply ramp, reset at 8 periods, whole calibration, outputs into
        0.6 V, ending two cycles after done
      - error_pct, spread_pct, pretrim_spread_pct, iout_min_na, iout_max_na,
-       iq_ua, ready_error_pct
+       iq_ua, ready_error_pct, trial_charge_lsb, reset_hold_us
    * - startup
      - the cal deck at ramps of 10 us and 1 ms
-     - master_ok, done_cycles
+     - master_ok, done_cycles, pon_first_mv, pout_first_mv, pcasc_first_mv
+   * - drivers
+     - branch 0's five code bits up and down together, then its select, long
+       after power-up, with every driver device of Xtrim0 4 sigma slow
+     - settle_ns, and each gate's time for each edge
    * - hold
      - codes 0, 15 and 31 held; after a power-up transient, slow ramps of
        the supply and of the output voltage
@@ -987,7 +1001,24 @@ in the following table.
      - margins in mV
 
 ready_error_pct is the worst change of any output from the done edge to the
-end of the run, against its final value. ngspice drops the temperature
+end of the run, against its final value. trial_charge_lsb is the worst charge
+error of the 20 trials: each window's node voltage, from the reset's release
+to the latch's strobe, is fitted with a line over the part where it stays
+within 0.15 V of its start, from 0.5 us after the release or earlier for a
+fast node, and the line's value at the release less the node's value 10 ns
+before it is the error. It is given in steps of the branch's current over
+that window, from the node's slope per code step, which a fit of every
+window's slope against its trial code gives, each branch about its own
+mean. pon_first_mv and its neighbours are each rail at branch 0's first
+evaluation less its final value. The drivers bench finds the driver devices
+by their nets, so it works on the schematic and on the extraction, and sets
+each one's delvto to 4 times the greater of the kit's two forms of its
+threshold sigma (the bin's slope over the square root of W L, and the
+combined model's draw, which at W=0.42 L=0.15 is 4.15 times larger): 222 mV
+for a W=0.42 L=0.15 nfet, 82 and 45 mV for the W=1 and W=2 pull-downs, and
+117, 91 and 51 mV for the L=0.15, 0.25 and 0.5 pfets. Each gate's settle
+time runs from its input pin's edge until it stays within 10 mV of its rail
+at the same instant. ngspice drops the temperature
 coefficient of res_xhigh_po, so every corner carries rtemp, R(T)/R(25 C) from
 the kit's tc1 and tc2, which scales the resistor's length. The drift bench
 computes it for 0 and 70 C and fails when the codes held at 27 C miss the
@@ -1016,10 +1047,12 @@ The following limitations remain in this revision.
   output at 1.1 V, a crossing of the specification's ranges rather than a
   locked corner, the out cascode is 14 mV short of saturation (the recorded
   runs, section 7).
-- Toggling a branch's MSB moves the comparison node by about 40 mV at the
-  end of the window at typical, about a fifth of a step, from the charge
-  that the steering drivers put on pon. The model leaves it out; the nominal
-  runs' codes agree exactly all the same.
+- Toggling a branch's MSB still moves the comparison node at the end of the
+  window, through the charge that the steering drivers put on pon, but by
+  -1.4 mV at typical, 1.8 mV at slow_cold and -1.6 mV at fast_hot (the model
+  bench's code_kick_mv, nominal runs on the schematic), about a hundredth of
+  a step, against about 40 mV before the reset hold. The model leaves it
+  out.
 - The codes are found once at power-up and held. Over 0 to 70 C with the
   codes from 27 C, the spread stays within 1.20% in the ten seeds at
   typical.
