@@ -51,10 +51,11 @@ proc start {entry} {
     global build
     regexp {^(.+\.toml):([0-9]+)} $entry -> config jobs
     set log [file normalize [file join $build signoff_[file rootname [file tail $config]].log]]
-    file delete -force $log $log.status
+    file delete -force $log $log.status $log.times
     # A pipeline rather than exec &, so that closing it waits for the run and
-    # its CPU time counts towards this script's.
-    set ::pipes($log) [open "|sh -c {signoff run -j $jobs $config > '$log' 2>&1; echo \$? > '$log.status'}" r]
+    # its CPU time counts towards this script's. The shell's times gives the
+    # run's own CPU time, which it writes before the status that ends the wait.
+    set ::pipes($log) [open "|sh -c {signoff run -j $jobs $config > '$log' 2>&1; code=\$?; times > '$log.times'; echo \$code > '$log.status'}" r]
     puts "signoff run -j $jobs $config started at [clock format [clock seconds] -format %T]"
     flush stdout
     return $log
@@ -100,8 +101,22 @@ foreach log $logs {
 # ----------------------------------------------------------------------------
 # Verdicts
 # ----------------------------------------------------------------------------
+# CPU seconds of a run, from the children's line of the shell's times
+proc cpu_seconds {log} {
+    if {[catch {open $log.times r} channel]} {
+        return "unknown"
+    }
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {![regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $lines end] -> um us sm ss]} {
+        return "unknown"
+    }
+    format %.0f [expr {60 * $um + $us + 60 * $sm + $ss}]
+}
+
 set status 0
 foreach log $logs {
+    puts "[file rootname [file tail $log]]: [cpu_seconds $log] CPU seconds"
     set channel [open $log r]
     puts -nonewline [read $channel]
     close $channel

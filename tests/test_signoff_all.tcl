@@ -79,6 +79,17 @@ proc test_logs_printed_in_order {} {
     }
 }
 
+# Each log is headed by its run's CPU time, a whole number of seconds
+proc test_cpu_seconds_printed {} {
+    set folder [project [list top $::first block $::fast]]
+    lassign [run_all $folder signoff/top.toml:8 signoff/block.toml:3] code output
+    foreach name {top block} {
+        if {![regexp -line "^signoff_$name: \\d+ CPU seconds\$" $output]} {
+            error "no CPU time for $name: $output"
+        }
+    }
+}
+
 proc test_failed_block_fails {} {
     set folder [project [list top $::fast block "spec_after=0 end_after=0 spec=yes code=1"]]
     lassign [run_all $folder signoff/top.toml:8 signoff/block.toml:3] code output
