@@ -12,10 +12,14 @@ steps that are on sum at a node that one of two small PMOS cascodes holds a
 fixed drop under vdd: the out cascode to the branch's pin, or the cal
 cascode to the comparison node. Each step's steering pair is its unit's
 cascode and sends it to the summing node or to a dump, so the supply current
-does not depend on the code. Calibration is current-mode successive
-approximation with addition-only trim. The branch under test drives the
-comparison node against one cascoded NMOS copy of the master current and a
-half step for half a clock period, and a StrongARM latch resolves the sign.
+does not depend on the code. Every steering and select gate has its own
+driver, fed from the code or its complement through equal paths, whose
+pull-down sits in a deep n-well pocket on its rail. Calibration is
+current-mode successive approximation with addition-only trim. The branch
+under test drives the comparison node against one cascoded NMOS copy of the
+master current and a half step for the part of each half clock period that
+follows a short reset hold after the code changes, and a StrongARM latch
+resolves the sign.
 The copy, the latch clock and the reference are switched off once
 calibration is done.
 
@@ -91,8 +95,8 @@ PASS in the same runs, with the rows of the following table.
 | trim_array | spread, ten seeds at typical | at most 1.5% | 0.97% | typical seed 4 |
 | trim_array | error against the copy, each corner | at most 1.5% | 0.47% | slow_cold |
 
-Seven planted faults, each a patch that signoff applies to a copy, are
-listed in the following table. All seven were caught in the same runs.
+Eight planted faults, each a patch that signoff applies to a copy, are
+listed in the following table. All eight were caught in the same runs.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -102,6 +106,7 @@ listed in the following table. All seven were caught in the same runs.
 | replica_drop_bypassed | the out cascode replica's source tied to vdd | headroom |
 | sequencer_copy_early | copy_en dropped one decision early | logic_bench |
 | startup_linear_restored | the first cut's start-up, whose inverter can sit in its linear region | low_states |
+| driver_restored | the earlier drivers, with pull-downs on the substrate and off gates following the on gates | driver_settle |
 | dist_mirror_pbias_contact | a missing pbias contact in the mirror layout | LVS |
 
 The supply rejection stretch row is the only figure not met, and the
@@ -128,8 +133,8 @@ the bounding boxes of the GDS that `make layout` draws.
 | steering, drivers, select and cascodes, a branch | 3 um2 | 15 um2 | none |
 | PMOS gate area, a branch | 2,538 um2 | 2,117 um2 | 1,660 to 3,500 um2 |
 | dist_mirror, drawn | 15,299 um2 | 1,074.5 um2 (51.7 x 20.8 um, 44% gate density) | about 15,200 to 32,000 um2 |
-| trim_array, drawn, one of four | 9,883 um2 | 4,648.6 um2 (81.0 x 57.4 um, 43% gate density) | none |
-| mirror and four trim arrays, drawn | 54,831 um2 | 19,669 um2 | about 15,200 to 32,000 um2 |
+| trim_array, drawn, one of four | 9,883 um2 | 4,826.8 um2 (81.0 x 59.6 um, 42% gate density) | none |
+| mirror and four trim arrays, drawn | 54,831 um2 | 20,382 um2 | about 15,200 to 32,000 um2 |
 
 A static mirror meets 1.5% without trim when the 99.865th percentile of the
 four outputs' spread is 1.5%, which is 5.21 sigma of one base for the range
@@ -145,7 +150,7 @@ Two commands do all the set-up and checking, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make cal` | builds the sequencer and the model, draws and extracts the layouts, runs the calibration bench at typical with no mismatch draw (the main job), and prints each branch's code and its current before and after calibration, the spread and the error against the copy |
+| `make cal` | builds the sequencer and the model, draws and extracts the layouts, runs the calibration bench at typical on mismatch sample 1 of the sign-off's seeds (the main job, beside the nominal run that the bench's other rows ask for), and prints each branch's code and its current before and after calibration, the spread before and after, and the error against the copy; `make cal CAL_DRAW=0` runs the nominal draw alone |
 | `make test` | runs the project's own tests, then `signoff run` on every configuration in signoff/, side by side |
 
 The project needs the `signoff` command, ngspice 45 with its Icarus shim
@@ -199,7 +204,7 @@ two cores it would take about 50 minutes of wall time.
 | model/ | the real-number model, its pairing with the sequencer and its two Icarus benches |
 | flow/ | the sequencer's OpenROAD flow script, its SDC and its timing and report scripts |
 | benches/ | ngspice decks (cal, hold, held, half_step, psrr, loop, noise, saturation), the bench harness and the crossing corners |
-| scripts/ | Tcl measurement code, the drift, model, state and logic commands, the calibration table, the finger merge, the plot scripts and the side-by-side sign-off runs |
-| tests/ | tests of the measurement code, the finger merge, the model, the states, the calibration table, the logic and the flow, with their cases, the logic benches and the planted faults |
+| scripts/ | Tcl measurement code (the trial charge among it), the drift, model, state, driver and logic commands, the population table, the calibration table, the finger merge, the plot scripts and the side-by-side sign-off runs |
+| tests/ | tests of the measurement code, the trial charge, the finger merge, the model, the population table, the states, the calibration table, the logic and the flow, with their cases, the logic benches, the planted faults and the step that puts a faulty driver into the extracted trim array |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet, the base sizing, the design review table, the design failures, the recorded runs and the plots |
