@@ -89,9 +89,9 @@ flow:
 # ----------------------------------------------------------------------------
 # Calibration at typical
 # ----------------------------------------------------------------------------
-# Mismatch sample 1 of the sign-off's ten seeds at typical, so that the table
-# of codes and currents shows the untrimmed and the calibrated spread side by
-# side. The nominal run that the rows without samples ask for runs beside it.
+# Mismatch sample 1 of the sign-off's ten seeds at typical, the one with the
+# widest untrimmed spread, so that the table of codes and currents shows the
+# untrimmed and the calibrated spread side by side. The nominal run that the rows without samples ask for runs beside it.
 # CAL_DRAW=0 runs the nominal alone, and CAL_DRAW=N samples 1 to N with the
 # table of N.
 CAL_DRAW ?= 1
