@@ -516,23 +516,26 @@ the latch clock, cmp and sel0 below.
 
 .. image:: plots/calibration_transient.png
 
-``make cal`` runs the same calibration and prints the following table, here
-from the sign-off run's nominal cal run at typical (``tclsh scripts/cal_table.tcl``
-on its results). Before is the outputs at code 15 during the wait, and after
-is the outputs after done. With no mismatch drawn the four branches agree.
+``make cal`` runs the same calibration on mismatch sample 1 of the
+sign-off's seeds, the one of the ten at typical with the widest untrimmed
+spread, and prints the following table, here from that run of the CI run on
+a clean clone of commit 33ba46a, both drawn blocks extracted (``tclsh
+scripts/cal_table.tcl`` on its results). Before is the outputs at code 15
+during the wait, and after is the outputs after done. ``make cal
+CAL_DRAW=0`` runs the nominal draw, whose four branches agree.
 
 ::
 
     branch   code  before (nA)   after (nA)      error (%)
-    0          15       187.75       187.89          -0.05
-    1          15       187.75       187.89          -0.05
-    2          15       187.75       187.89          -0.05
-    3          15       187.75       187.89          -0.05
+    0          16       184.54       186.79          +0.10
+    1          16       185.44       187.47          +0.47
+    2          15       187.92       188.06          +0.78
+    3          17       183.70       187.54          +0.51
 
-    copy                    187.97 nA
-    spread before             0.00 %
-    spread after              0.00 %
-    worst error               0.05 %
+    copy                    186.59 nA
+    spread before             2.27 %
+    spread after              0.68 %
+    worst error               0.78 %
     done after               26.17 cycles
 
 6  Quiescent current

@@ -7,11 +7,14 @@ olobias-trim recorded runs
 
 These runs are too long for CI and are made by make targets. Each section
 gives the command, the netlists that it simulated and the result, misses
-included. The seed bases differ from the ones that CI draws. The first
-parts of sections 2 and 3 and sections 6 and 7 were made on the present
-revision, with the vdd-referred output stage. The second parts of sections
-2 and 3 and sections 4 and 5 were made on the revision before it, and were
-not run again.
+included. The seed bases differ from the ones that CI draws. Section 8 was
+made on the present revision, with the rail drivers in deep n-well pockets
+and the held node reset. The first parts of sections 2 and 3 and sections 6
+and 7 were made on the revision before it, with the vdd-referred output
+stage, and the second parts of sections 2 and 3 and sections 4 and 5 on the
+revision before that. None of them was run again. Adding the drivers
+changed the order of the kit's mismatch draws, so a seed no longer draws
+what it drew in those runs.
 
 2  Mismatch at typical, 50 draws
 ================================
