@@ -401,3 +401,16 @@ few ns but raised a nominal calibration from 12,403 to 13,633 time points.
 They were taken out: the inverter that drives the switch's PMOS squares the
 edge anyway, and the switch opens within about 100 ns of the NAND's
 crossing, well inside the hold.
+
+41  Bench time limits too short for the longer calibration
+=========================================================
+
+The drivers and the reset hold made a nominal calibration about 30% longer
+in CPU time. With the sign-off's three configurations side by side and a
+recorded run on the same machine, the model and drift benches, which each
+calibrate before their own decks, and the sequencer's flow ran past their
+limits of 10 and 6 minutes. The sign-off reported them as runs without a
+value, and the first attempt at the population run lost 59 of its 82 draws
+the same way, none of them to a failed simulation. Every bench that
+calibrates, and the flow, now has 20 minutes, and the population run was
+made again from the start.
