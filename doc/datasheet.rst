@@ -166,10 +166,9 @@ The rows of the specification and the design's own rows are listed in the
 following table, with the worst figure over the corners and seeds that each
 row names and the typical figure, which is the median over the seeds at
 typical where seeds are drawn. Every figure comes from ``signoff run`` of
-each configuration on a clean clone of commit ab36dda, run side by side as
-``make test`` runs them, in which every configuration ended with SIGNOFF
-PASS, and the CI run on a clean clone of commit b269a42, whose sources are
-those of ab36dda, gave the same figures. Rows marked extracted are simulated
+each configuration in the CI run on a clean clone of commit @CICOMMIT@, run
+side by side as ``make test`` runs them, in which every configuration ended
+with SIGNOFF PASS. Rows marked extracted are simulated
 with the distribution mirror and the four trim arrays from their extracted
 layouts, and the master, cascode bias, comparison and top from their
 schematics with junction areas and estimated wire loads. signoff prints
@@ -199,32 +198,32 @@ passives low).
      - extracted
    * - Spread of the four outputs, 3 corners by 3 seeds
      - at most 1.5%
-     - 1.14%, typical seed 3
-     - 0.94%
+     - 0.98%, slow_cold seed 3
+     - 0.42%
      - extracted
    * - Spread, ten seeds at typical
      - at most 1.5%
-     - 1.14%, seed 3
-     - 0.89%
+     - 0.85%, seed 7
+     - 0.62%
      - extracted
    * - Spread at 0 and 70 C, codes from 27 C held, ten seeds
      - at most 3%
-     - 1.20%, seed 9
-     - 0.88%
+     - @DRIFTW@
+     - @DRIFTT@
      - extracted
    * - Spread before calibration, ten seeds
      - reported
-     - 2.21%, seed 1
-     - 1.51%
+     - 2.27%, seed 1
+     - 1.53%
      - extracted
    * - Least output
      - at least 130 nA
-     - 136.5 nA, slow_cold seed 2
-     - 186.3 nA
+     - 137.3 nA, slow_cold seed 2
+     - 186.8 nA
      - extracted
    * - Greatest output
      - at most 300 nA
-     - 280.6 nA, fast_hot seed 3
+     - 281.0 nA, fast_hot seed 3
      - 188.1 nA
      - extracted
    * - Quiescent current, typical
@@ -259,23 +258,23 @@ passives low).
      - extracted
    * - Supply rejection at 100 kHz (stretch)
      - at least 40 dB
-     - 36.1 dB, slow_cold, missed
-     - 36.6 dB
+     - 35.4 dB, slow_cold, missed
+     - 35.5 dB
      - extracted
    * - Model codes against transistor codes, 3 corners by 2 seeds
      - at most 1 LSB
-     - 1 LSB, fast_hot seed 1
-     - 0 LSB
+     - @MODELW@
+     - @MODELT@
      - model
    * - Calibrated spread over 4,000 model draws, 99.865th percentile
      - reported
-     - 1.12%
-     - 0.63% median
+     - @MCSPREAD@
+     - @MCSPREADMED@ median
      - model
    * - Spread before calibration over 4,000 model draws, 99.865th percentile
      - reported
-     - 4.56%
-     - 1.82% median
+     - @MCPRE@
+     - @MCPREMED@ median
      - model
    * - Failed checks of the logic bench
      - 0
@@ -294,18 +293,36 @@ passives low).
      - routed sequencer
    * - Setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 10.05 ns
+     - @SETUP@
      -
      - routed sequencer
    * - Hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.16 ns, fast
+     - @HOLD@
      -
      - routed sequencer
    * - Output change after done (design row)
      - at most 0.5%
-     - 0.0045%, slow_cold
+     - 0.0053%, slow_cold
      - 0.0027%
+     - extracted
+   * - Charge error of any trial, nominal and seeds at every corner (design
+       row)
+     - at most 0.05 LSB
+     - 0.012 LSB, slow_cold seed 3
+     - 0.0085 LSB
+     - extracted
+   * - Steering and select gates within 10 mV of their rails, drivers 4
+       sigma slow (design row)
+     - at most 100 ns
+     - 4.2 ns, slow_cold
+     - 2.8 ns
+     - extracted
+   * - pon, pout and pcasc at branch 0's first evaluation, less their final
+       values (printed by the startup bench)
+     - none
+     - @RAILW@
+     - @RAILT@
      - extracted
    * - Half step against branch 0's trim step (design row)
      - 0.45 to 0.55 LSB
@@ -335,11 +352,10 @@ passives low).
      - 0.106 LSB
      - .noise estimate, extracted
 
-The untrimmed spread of the ten seeds reaches 2.21%, short of the aim of 3%
+The untrimmed spread of the ten seeds reaches 2.27%, short of the aim of 3%
 at the worst seed that the base sizing set; section 7 gives the reason. The
-model's codes equal the transistors' in 27 of the 28 branches of the seven
-model runs (nominal at typical and two seeds at each corner), and the one
-that differs is one code lower.
+model's codes equal the transistors' in @MODELEQ@ of the 28 branches of the
+seven model runs (nominal at typical and two seeds at each corner).
 
 The following plot shows branch 0's output at codes 0, 15 and 31 over its
 output voltage, and the four outputs at code 15 over the supply, with the
@@ -511,7 +527,8 @@ done rises 27 rising edges after the release, between 26.2 and 26.7
 periods after it depending on the phase of the release, against the
 specification's 32. The following plot shows branch 0's wait and search at
 typical from the nominal cal run of ``make plots`` on commit ab36dda, with
-both drawn blocks extracted. The comparison node and vref are above, and
+both drawn blocks extracted. That revision had no reset hold, so each of its
+windows starts at the clock's rising edge, and the plot was not made again. The comparison node and vref are above, and
 the latch clock, cmp and sel0 below.
 
 .. image:: plots/calibration_transient.png
@@ -1036,13 +1053,14 @@ point can neither set nor hide its figures.
 
 The following limitations remain in this revision.
 
-- Supply rejection at 100 kHz is 36.1 dB at slow_cold against the 40 dB
-  stretch goal, with both drawn blocks extracted (39.9 dB on the schematic).
+- Supply rejection at 100 kHz is 35.4 dB at slow_cold against the 40 dB
+  stretch goal, with both drawn blocks extracted (36.1 dB before the rail
+  drivers were rebuilt, 39.9 dB on the schematic of the revision before).
   The drawn mirror puts 2.5 fF of pbias poly over the substrate near its
-  well edge, and pon misses vdd's ripple by 7.9 mV/V on the extracted trim
+  well edge, and pon misses vdd's ripple by 9.1 mV/V on the extracted trim
   array, both beyond the budget of 0.3 fF of ripple-following capacitance a
   node. Three attempts are recorded (the recorded runs, section 6).
-- The untrimmed spread reaches 2.21% at the worst of the ten locked seeds,
+- The untrimmed spread reaches 2.27% at the worst of the ten locked seeds,
   short of the aim of 3%, because the trim range sets the base at 118 um2
   (section 7). Over the 50 draws of the recorded runs it reaches 4.06%, and
   3 of the 50 exceed 3%.
