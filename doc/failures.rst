@@ -410,7 +410,7 @@ in CPU time. With the sign-off's three configurations side by side and a
 recorded run on the same machine, the model and drift benches, which each
 calibrate before their own decks, and the sequencer's flow ran past their
 limits of 10 and 6 minutes. The sign-off reported them as runs without a
-value, and the first attempt at the population run lost 16 of the 32
+value, and the first attempt at the population run lost 21 of the 32
 draws at slow_cold and fast_hot and most of those at typical the same way
 before it was stopped, none of them to a failed simulation. Every bench that
 calibrates, and the flow, now has 20 minutes, and the population run was
