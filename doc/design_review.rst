@@ -394,7 +394,8 @@ parts are listed in signoff/pending.
        offset, the reset charge and the reset hold. The remaining trial
        charge is held under half a tenth of a step by its row, so the model
        leaves it out.
-     - the population run (``make population``, recorded runs, section 8)
+     - the population run (``make population``, the recorded runs, section
+       8), built but not recorded yet, listed in signoff/pending
    * - G3
      - ``make cal`` ran the nominal draw, whose four branches read the same
        before and after, so its table showed nothing of the calibration.

@@ -7,9 +7,10 @@ olobias-trim recorded runs
 
 These runs are too long for CI and are made by make targets. Each section
 gives the command, the netlists that it simulated and the result, misses
-included. The seed bases differ from the ones that CI draws. Section 8 was
-made on the present revision, with the rail drivers in deep n-well pockets
-and the held node reset. The first parts of sections 2 and 3 and sections 6
+included. The seed bases differ from the ones that CI draws. Section 8
+gives the population run of the present revision, with the rail drivers in
+deep n-well pockets and the held node reset, which is not recorded yet. The
+first parts of sections 2 and 3 and sections 6
 and 7 were made on the revision before it, with the vdd-referred output
 stage, and the second parts of sections 2 and 3 and sections 4 and 5 on the
 revision before that. None of them was run again. Adding the drivers
@@ -421,3 +422,27 @@ specification's ranges rather than a locked corner: the summing node sits
 0.12 V. A first version of this check used .op, which at slow_cold landed on
 a state with the master resistor's node at hundreds of megavolts, so every
 case now starts from a power-up transient.
+
+8  Transistors against the model over populations
+==================================================
+
+``make -j2 population JOBS=3`` runs the model bench of ``signoff sim
+signoff/olobias_trim.toml model`` over 50 mismatch draws at typical and 16
+each at slow_cold and fast_hot from seed base 31 (samples 310001 to
+310050), with both drawn blocks extracted, and then ``tclsh
+scripts/population.tcl``, which prints per corner the median, 90th
+percentile and worst calibrated spread of the transistors and of the model
+fitted to each draw, the branches whose codes agree exactly and within one
+step, the worst difference in spread for one draw, and a row for every
+draw, failed ones included. Seed base 31 was named before the run and is
+none of CI's seeds, nor the bases of sections 2 and 3, nor one used while
+designing.
+
+The run has not been recorded on this revision. A first attempt on commit
+042b1de, made beside the sign-off runs on the same machine, lost
+most of its draws to the model bench's time limit (the design failures,
+note 41) and was stopped. Of the 16 fast_hot draws, 11 completed, with the
+model's codes equal to the transistors' in 42 of their 44 branches, within
+one step in all 44, and a worst difference in spread of 0.21 points (sample
+310009, 0.49% for the model against 0.70%). Those figures are kept here
+only as what that attempt gave, and not as the population's result.
