@@ -936,6 +936,17 @@ transistor draws are those of ``make mismatch-typical`` on the same commit.
 
 .. image:: plots/mismatch_spread.png
 
+The model carries every mechanism that moves a code by a tenth of a step or
+more: the latch offset, the reset's charge and droop, and the reset hold.
+The charge that a trial's switching withholds or adds is held under 0.05 of
+a step at every corner and seed by its own row (section 4), 0.012 of a step
+at worst, so the model leaves it out. A comparison of the model with the
+transistors draw by draw over populations of 50 draws at typical and 16 at
+each extreme corner is built (``make population``, the recorded runs,
+section 8) but has not been recorded on this revision, so whether the
+model's 99.865th percentile reaches the transistors' worst over such a
+population is not yet known.
+
 10  Noise estimate
 ==================
 
