@@ -413,5 +413,6 @@ limits of 10 and 6 minutes. The sign-off reported them as runs without a
 value, and the first attempt at the population run lost 21 of the 32
 draws at slow_cold and fast_hot and most of those at typical the same way
 before it was stopped, none of them to a failed simulation. Every bench that
-calibrates, and the flow, now has 20 minutes. The population run has not
-been made again yet.
+calibrates, and the flow, now has 20 minutes. A second attempt at the
+population run was stopped to leave the cores to the sign-off, so the run
+is not recorded yet.

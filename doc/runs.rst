@@ -438,11 +438,40 @@ draw, failed ones included. Seed base 31 was named before the run and is
 none of CI's seeds, nor the bases of sections 2 and 3, nor one used while
 designing.
 
-The run has not been recorded on this revision. A first attempt on commit
-042b1de, made beside the sign-off runs on the same machine, lost
-most of its draws to the model bench's time limit (the design failures,
-note 41) and was stopped. Of the 16 fast_hot draws, 11 completed, with the
-model's codes equal to the transistors' in 42 of their 44 branches, within
-one step in all 44, and a worst difference in spread of 0.21 points (sample
-310009, 0.49% for the model against 0.70%). Those figures are kept here
-only as what that attempt gave, and not as the population's result.
+The run has not been recorded on this revision. Two attempts on the same
+circuit (commits 042b1de and 841a2e8) ran beside the sign-off runs on the
+same machine and were stopped. The first lost most of its draws to the
+model bench's time limit of the day (the design failures, note 41), and the
+second was stopped after 15 minutes to leave the cores to the sign-off. No
+draw failed in simulation. The draws that completed are listed in the
+following table, only as what those attempts gave and not as the
+population's result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 30 16 16
+
+   * - Draws completed
+     - Attempt
+     - Codes equal, within one step
+     - Worst spread, transistors and model
+     - Worst difference in spread
+   * - 11 at fast_hot
+     - first
+     - 42 and 44 of 44 branches
+     - 0.75% and 0.75%
+     - 0.21 points (sample 310009, 0.49% for the model against 0.70%)
+   * - 3 at typical
+     - second
+     - 12 and 12 of 12 branches
+     - 0.79% and 0.79%
+     - 0.006 points
+   * - 3 at slow_cold
+     - second
+     - 8 and 12 of 12 branches
+     - 0.99% and 1.02%
+     - 0.18 points (sample 310002, 0.60% for the model against 0.77%)
+
+In every completed draw the model's codes lie within one step of the
+transistors', and of the 6 branches where they differ the model's code is one
+step lower in 5.
