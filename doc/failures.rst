@@ -405,7 +405,7 @@ crossing, well inside the hold.
 41  Bench time limits too short for the longer calibration
 =========================================================
 
-The drivers and the reset hold made a nominal calibration about 30% longer
+The drivers and the reset hold made a nominal calibration about 20% longer
 in CPU time. With the sign-off's three configurations side by side and a
 recorded run on the same machine, the model and drift benches, which each
 calibrate before their own decks, and the sequencer's flow ran past their
