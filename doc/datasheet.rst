@@ -166,7 +166,7 @@ The rows of the specification and the design's own rows are listed in the
 following table, with the worst figure over the corners and seeds that each
 row names and the typical figure, which is the median over the seeds at
 typical where seeds are drawn. Every figure comes from ``signoff run`` of
-each configuration in the CI run on a clean clone of commit @CICOMMIT@, run
+each configuration in the CI run on a clean clone of commit 841a2e8, run
 side by side as ``make test`` runs them, in which every configuration ended
 with SIGNOFF PASS. Rows marked extracted are simulated
 with the distribution mirror and the four trim arrays from their extracted
@@ -208,8 +208,8 @@ passives low).
      - extracted
    * - Spread at 0 and 70 C, codes from 27 C held, ten seeds
      - at most 3%
-     - @DRIFTW@
-     - @DRIFTT@
+     - 0.92%, seed 9
+     - 0.63%
      - extracted
    * - Spread before calibration, ten seeds
      - reported
@@ -263,18 +263,18 @@ passives low).
      - extracted
    * - Model codes against transistor codes, 3 corners by 2 seeds
      - at most 1 LSB
-     - @MODELW@
-     - @MODELT@
+     - 1 LSB, typical seed 1
+     - 0 LSB
      - model
    * - Calibrated spread over 4,000 model draws, 99.865th percentile
      - reported
-     - @MCSPREAD@
-     - @MCSPREADMED@ median
+     - 1.12%
+     - 0.63% median
      - model
    * - Spread before calibration over 4,000 model draws, 99.865th percentile
      - reported
-     - @MCPRE@
-     - @MCPREMED@ median
+     - 4.56%
+     - 1.82% median
      - model
    * - Failed checks of the logic bench
      - 0
@@ -293,12 +293,12 @@ passives low).
      - routed sequencer
    * - Setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - @SETUP@
+     - 10.05 ns
      -
      - routed sequencer
    * - Hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - @HOLD@
+     - 0.16 ns, fast
      -
      - routed sequencer
    * - Output change after done (design row)
@@ -321,8 +321,8 @@ passives low).
    * - pon, pout and pcasc at branch 0's first evaluation, less their final
        values (printed by the startup bench)
      - none
-     - @RAILW@
-     - @RAILT@
+     - +3.0 mV (pon, slow_cold, ramp 1e-05)
+     - pon +2.6 mV, pout -0.5 mV, pcasc +0.0 mV
      - extracted
    * - Half step against branch 0's trim step (design row)
      - 0.45 to 0.55 LSB
@@ -354,7 +354,7 @@ passives low).
 
 The untrimmed spread of the ten seeds reaches 2.27%, short of the aim of 3%
 at the worst seed that the base sizing set; section 7 gives the reason. The
-model's codes equal the transistors' in @MODELEQ@ of the 28 branches of the
+model's codes equal the transistors' in 26 of the 28 branches of the
 seven model runs (nominal at typical and two seeds at each corner).
 
 The following plot shows branch 0's output at codes 0, 15 and 31 over its
@@ -484,9 +484,10 @@ The code and select change on the rising edge, so the comparison node stays
 at vref, a third of vdd from a switched poly ladder, for a hold after it,
 and then integrates the branch current less the copy and a half step until
 the falling edge. The hold is a 50 fF capacitor charged by a copy of pon's
-diode, so it follows the master current: 1.66 us at typical, 2.53 us at
-slow_cold and 0.99 us at fast_hot (nominal cal runs on the schematic), which
-leaves a window of 12.7 to 14.3 us. By then every steering and select gate
+diode, so it follows the master current: 1.68 us at typical, 2.55 us at
+slow_cold and 1.00 us at fast_hot (nominal cal runs of the CI run of commit
+841a2e8, both drawn blocks extracted), which leaves a window of 12.7 to
+14.3 us. By then every steering and select gate
 has reached its rail within a few ns and the rails have recovered from the
 gates' charge, so a trial's charge error stays under 0.05 of a step (section
 4). The decision's sign does not depend on the window's length.
@@ -770,7 +771,10 @@ the reset's charge, with branch 0 at its calibrated code and an ideal
 current that takes back its difference from the copy. The model then runs a
 calibration with those figures, and its codes are compared with the
 transistors'. The fitted figures of the nominal run at typical are listed
-in the following table, from the sign-off run.
+in the following table, from the sign-off run of commit ab36dda, the
+revision before the drivers and the reset hold, and were not listed again.
+The CI run of commit 841a2e8 gives a reset hold of 1.72 us, a latch offset
+of -2.17 mV, a reset step of -1.04 mV, 166 fF and 561 kOhm at that run.
 
 .. list-table::
    :header-rows: 1
@@ -810,13 +814,14 @@ in the following table, from the sign-off run.
      - 561 kOhm
      -
 
-The latch offset is -2.29 mV at typical, 6.42 mV at slow_cold seed 1 and
-8.63 mV at fast_hot seed 1, and a node ramp of 0.18 V over the window is one
-step at typical, so the offset moves a decision by up to about 0.05 of a
-step. The model's currents at the transistors' codes reproduce the
-calibrated outputs within 0.03% in every run, against the bench's own bound
-of 0.1%. The codes of the model and of the transistors are compared in the
-following table, from the seven model runs of the sign-off run.
+The latch offset is -2.17 mV at typical and reaches 32.5 mV at typical seed
+1, 25.5 mV at slow_cold seed 1 and 23.4 mV at fast_hot seed 1, and a node
+ramp of about 0.17 V over the window is one step at typical, so the offset
+moves a decision by up to about 0.2 of a step, alike for every branch of a
+draw. The model's currents at the transistors' codes reproduce the
+calibrated outputs within 0.035% in every run, against the bench's own
+bound of 0.1%. The codes of the model and of the transistors are compared in
+the following table, from the seven model runs of the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -833,10 +838,10 @@ following table, from the seven model runs of the sign-off run.
      - 0
      - 4
    * - typical seed 1
+     - 16 16 15 17
      - 16 16 14 17
-     - 16 16 14 17
-     - 0
-     - 4
+     - 1
+     - 3
    * - typical seed 2
      - 16 16 15 17
      - 16 16 15 17
@@ -853,13 +858,13 @@ following table, from the seven model runs of the sign-off run.
      - 0
      - 4
    * - fast_hot seed 1
-     - 13 12 11 14
+     - 13 13 11 13
      - 13 12 11 13
      - 1
      - 3
    * - fast_hot seed 2
-     - 12 13 12 14
-     - 12 13 12 14
+     - 13 13 12 14
+     - 13 13 12 14
      - 0
      - 4
 
@@ -1081,10 +1086,10 @@ The following limitations remain in this revision.
   runs, section 7).
 - Toggling a branch's MSB still moves the comparison node at the end of the
   window, through the charge that the steering drivers put on pon, but by
-  -1.4 mV at typical, 1.8 mV at slow_cold and -1.6 mV at fast_hot (the model
-  bench's code_kick_mv, nominal runs on the schematic), about a hundredth of
-  a step, against about 40 mV before the reset hold. The model leaves it
-  out.
+  at most 6.6 mV in the seven model runs of the CI run (the model bench's
+  code_kick_mv, -4.6 mV at typical nominal, both drawn blocks extracted),
+  about 0.04 of a step, against about 40 mV before the reset hold. The
+  model leaves it out.
 - The codes are found once at power-up and held. Over 0 to 70 C with the
   codes from 27 C, the spread stays within 1.20% in the ten seeds at
   typical.

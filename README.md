@@ -42,7 +42,7 @@ calibration is done.
 The table below gives the worst figure of each row over the corners and seeds
 that the row names, and its margin to the limit. Every figure is from
 `signoff run` of each configuration in the CI run (`.ci/run`) on a clean
-clone of commit @CICOMMIT@ with ../shared beside it and an empty HOME, run
+clone of commit 841a2e8 with ../shared beside it and an empty HOME, run
 side by side as `make test` runs them, in which every configuration ended
 with SIGNOFF PASS. The
 distribution mirror and the trim arrays are simulated from their extracted
@@ -59,7 +59,7 @@ runs behind them.
 | Output error against the copy | at most 1.5% | 0.47% | 1.03 points | slow_cold |
 | Spread, each corner, 3 seeds | at most 1.5% | 0.98% | 0.52 points | slow_cold seed 3 |
 | Spread, ten seeds at typical | at most 1.5% | 0.85% | 0.65 points | typical seed 7 |
-| Spread at 0 and 70 C, codes held | at most 3% | @DRIFT@ |
+| Spread at 0 and 70 C, codes held | at most 3% | 0.92% | 2.08 points | typical seed 9 |
 | Spread before calibration | reported | 0.70% to 2.27% | | ten seeds at typical |
 | Least output | at least 130 nA | 137.3 nA | 5.6% | slow_cold seed 2 |
 | Greatest output | at most 300 nA | 281.0 nA | 6.3% | fast_hot seed 3 |
@@ -69,19 +69,19 @@ runs behind them.
 | Master loop gain, 1 Hz to 100 MHz | at most -3 dB | -7.24 dB | 4.2 dB | slow_cold |
 | Output change over supply, codes held | at most 2% | 0.145% | | slow_cold |
 | Output change over 0.2 to 1.1 V, codes held | at most 1% | 0.050% | | slow_cold |
-| Model codes against transistor codes | at most 1 LSB | @MODELCODES@ |
-| Calibrated spread over 4,000 model draws (stretch, reported) | 99.865th percentile | @MCSPREAD@ | | typical |
-| Spread before calibration, model draws (stretch, reported) | 99.865th percentile | @MCPRE@ | | typical |
+| Model codes against transistor codes | at most 1 LSB | 1 LSB | | typical seed 1 |
+| Calibrated spread over 4,000 model draws (stretch, reported) | 99.865th percentile | 1.12% | | typical |
+| Spread before calibration, model draws (stretch, reported) | 99.865th percentile | 4.56% | | typical |
 | Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | | Icarus |
-| Sequencer router violations | 0 | @FLOWVIOL@ | | OpenROAD |
-| Sequencer setup and hold slack, 5% derate | at least 0 ns | @FLOWSLACK@ | | slow and fast corners |
+| Sequencer router violations | 0 | 0 | | OpenROAD |
+| Sequencer setup and hold slack, 5% derate | at least 0 ns | 10.05 and 0.16 ns | | slow and fast corners |
 | Supply rejection at 100 kHz (stretch) | at least 40 dB | 35.4 dB (missed) | | slow_cold |
 | Output change after done (own row) | at most 0.5% | 0.0053% | | slow_cold |
 | Trial charge error, every calibration (own row) | at most 0.05 LSB | 0.012 LSB | 0.038 LSB | slow_cold seed 3 |
 | Gate settling, drivers 4 sigma slow (own row) | at most 100 ns | 4.2 ns | 95.8 ns | slow_cold |
 | Half step against a trim step (own row) | 0.45 to 0.55 LSB | 0.498 to 0.537 LSB | | slow_cold, fast_hot |
 | Drop from vdd to a summing node (own row) | at least 200 mV | 304 mV | 104 mV | slow_cold |
-| Model codes at typical, nominal run (own row) | at most 1 LSB | @MODELTYP@ | | typical |
+| Model codes at typical, nominal run (own row) | at most 1 LSB | 0 LSB | | typical |
 | Stable low states (own row) | 0 | 0 | | every corner |
 | Comparison noise, .noise estimate (own stretch row) | at most 0.17 LSB | 0.106 LSB | | typical |
 
