@@ -370,7 +370,8 @@ ripple over frequency at typical, codes held, beside the current that the
 40 dB stretch goal allows. It is made by ``make plots`` from a nominal run
 of the psrr bench on commit ab36dda, with both drawn blocks extracted. The
 psrr bench also prints how much each rail and summing node misses of vdd's
-ripple at 100 kHz, which is listed in the following table in mV/V.
+ripple at 100 kHz, which is listed in the following table in mV/V, from the
+CI run of commit 841a2e8 with both drawn blocks extracted.
 
 .. image:: plots/supply_ripple.png
 
@@ -384,9 +385,9 @@ ripple at 100 kHz, which is listed in the following table in mV/V.
      - fast_hot
      - Schematic, slow_cold
    * - pbias
-     - 0.37
-     - 0.40
-     - 0.35
+     - 0.39
+     - 0.41
+     - 0.38
      - 0.22
    * - pcasc
      - 13.3
@@ -394,24 +395,25 @@ ripple at 100 kHz, which is listed in the following table in mV/V.
      - 11.4
      -
    * - pon
-     - 8.3
-     - 7.9
-     - 8.8
+     - 10.6
+     - 9.1
+     - 12.0
      - 4.8
    * - pout
+     - 2.9
+     - 2.8
      - 3.3
-     - 3.2
-     - 3.6
      - 2.5
    * - summing node, branches 0 and 3
-     - 8.3
-     - 8.2
-     - 8.8
+     - 7.9
+     - 7.8
+     - 8.5
      -
 
 pcasc now biases only the master's cascodes and the NMOS cascode feed, so
 its miss does not reach an output directly. The schematic figures are from
-the third attempt of the recorded runs, section 6.
+the third attempt of the recorded runs, section 6, on the revision before.
+pon's miss rose from 7.9 to 9.1 mV/V at slow_cold with the rebuilt drivers.
 
 The two drawn blocks have their own configurations, in which the block is
 simulated from its extracted layout and every other block from its
