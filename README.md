@@ -169,31 +169,32 @@ uses and fails when `signoff` prints `SIGNOFF FAIL`.
 `make test` runs the three configurations side by side
 (scripts/signoff_all.tcl): the whole-circuit one on 8 cores with the
 mirror's beside it on 2, and the trim array's on 7 once the whole-circuit
-spec check has ended. Every run uses KLU and a relative tolerance of 2e-3,
-which took a calibration from 90 to 57 CPU seconds when it was introduced,
-with the same codes and currents to seven digits. The runs of each configuration and their CPU time
-are listed in the following table. The CPU seconds (user and system) of
-each configuration were measured with /usr/bin/time around its `signoff
-run` on a clean clone of commit ab36dda, run side by side in the same way,
-and the whole CI with /usr/bin/time around `.ci/run` in the CI run of
-section 1.
+spec check has ended. Every run uses KLU and a relative tolerance of 2e-3.
+The runs of each configuration and their CPU time are listed in the
+following table. The CPU seconds (user and system) of each configuration
+are the ones that scripts/signoff_all.tcl prints from the shell's times
+around its `signoff run`, and the whole CI's were measured with
+/usr/bin/time around `.ci/run`, all in the CI run of section 1 on a clean
+clone of commit 841a2e8 with ../shared beside it and an empty HOME.
 
 | Configuration | Runs | CPU seconds |
 |---|---|---|
-| olobias_trim | 19 cal (4 nominal, 15 seeds), 6 startup, 10 drift (a calibration and held decks at 0 and 70 C each), 7 model (a calibration, a held deck, a node run and 4,000 draws each), 3 hold, 3 states, 3 half_step, 3 psrr, 3 loop, 1 noise, the logic benches and one OpenROAD flow; 6 faults (3 half_step, 1 cal, 1 model, 3 hold, 3 states, 1 logic) | 3,785 (824 s wall) |
-| dist_mirror | 9 cal (3 corners by 3 seeds) with the mirror extracted, DRC, LVS, extraction, 1 fault (LVS) | 438 |
-| trim_array | 19 cal (3 nominal corners, 3 corners by 3 seeds, seven more seeds at typical) with the array extracted, DRC, LVS, extraction | 1,084 |
-| tests and build | the layouts and their extraction, the project's own tests of its measurement code, model, logic, flow scripts and side-by-side runs, the sequencer bench and the d_cosim smoke deck | 20 (37 s wall), measured alone on a clean clone of commit b269a42 |
-| whole CI | `.ci/run` on a clean clone of commit b269a42, nothing beside it, 15 minutes 31 seconds of wall time | 5,979 (99.6 CPU minutes) |
+| olobias_trim | 19 cal (4 nominal, 15 seeds), 6 startup, 10 drift (a calibration and held decks at 0 and 70 C each), 7 model (a calibration, a held deck, a node run and 4,000 draws each), 3 hold, 3 states, 3 half_step, 3 psrr, 3 loop, 1 noise, 3 drivers, the logic benches and one OpenROAD flow; 7 faults (3 half_step, 1 cal, 1 model, 3 hold, 3 states, 1 logic, 3 drivers) | 15,770 |
+| dist_mirror | 9 cal (3 corners by 3 seeds) with the mirror extracted, DRC, LVS, extraction, 1 fault (LVS) | 1,972 |
+| trim_array | 19 cal (3 nominal corners, 3 corners by 3 seeds, seven more seeds at typical) with the array extracted, DRC, LVS, extraction | 4,725 |
+| whole CI | `.ci/run`, with the build and the project's own tests, 59 minutes 54 seconds of wall time | 22,500 (375.0 CPU minutes) |
 
-The three configurations and the tests, each measured on its own, sum to
-5,327 CPU seconds, 652 fewer than the whole CI run took; the cause of that
-difference between runs was not measured. One extracted calibration at
-typical took 64 CPU seconds on one thread (`signoff sim
-signoff/olobias_trim.toml cal --corner typical --samples 0 -j 1`, with the
-sign-off's own netlisting, on a clean clone of commit b269a42), against the
-aim of 90. The whole CI stays within the budget of 150 CPU minutes, and on
-two cores it would take about 50 minutes of wall time.
+The whole CI is over the budget of 150 CPU minutes. One nominal calibration
+at typical with both drawn blocks extracted took 175 CPU seconds on one
+thread on this machine with nothing else running (`signoff sim
+signoff/olobias_trim.toml cal --corner typical --samples 0 -j 1` on the same
+clone), against 97 before the drivers and the reset hold; on the schematic
+the same run took 116 against 97, so most of the growth comes with the
+extracted trim array's new driver region, which was not analysed further.
+For the first 20 minutes of the CI run the machine also ran a recorded run,
+which may have raised the CPU seconds somewhat. On two cores the whole CI
+would take about 188 minutes of wall time, over the 120 minutes
+that CI allows. The budget is listed in signoff/pending.
 
 ## 5  Files
 
