@@ -418,7 +418,7 @@ pon's miss rose from 7.9 to 9.1 mV/V at slow_cold with the rebuilt drivers.
 The two drawn blocks have their own configurations, in which the block is
 simulated from its extracted layout and every other block from its
 schematic. Their rows are listed in the following table, from the same
-runs.
+CI run.
 
 .. list-table::
    :header-rows: 1
@@ -431,15 +431,15 @@ runs.
    * - dist_mirror
      - spread, 3 corners by 3 seeds
      - at most 1.5%
-     - 1.01%, fast_hot seed 3
+     - 0.90%, typical seed 1
    * - trim_array
      - spread, 3 corners by 3 seeds
      - at most 1.5%
-     - 1.07%, fast_hot seed 1
+     - 1.10%, slow_cold seed 3
    * - trim_array
      - spread, ten seeds at typical
      - at most 1.5%
-     - 0.97%, typical seed 4
+     - 0.76%, typical seed 6
    * - trim_array
      - error against the copy, each corner
      - at most 1.5%

@@ -91,10 +91,12 @@ PASS in the same runs, with the rows of the following table.
 
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
-| dist_mirror | spread, 3 corners by 3 seeds | at most 1.5% | 1.01% | fast_hot seed 3 |
-| trim_array | spread, 3 corners by 3 seeds | at most 1.5% | 1.07% | fast_hot seed 1 |
-| trim_array | spread, ten seeds at typical | at most 1.5% | 0.97% | typical seed 4 |
+| dist_mirror | spread, 3 corners by 3 seeds | at most 1.5% | 0.90% | typical seed 1 |
+| dist_mirror | trial charge, 3 corners by 3 seeds (own row) | at most 0.05 LSB | 0.013 LSB | fast_hot seed 1 |
+| trim_array | spread, 3 corners by 3 seeds | at most 1.5% | 1.10% | slow_cold seed 3 |
+| trim_array | spread, ten seeds at typical | at most 1.5% | 0.76% | typical seed 6 |
 | trim_array | error against the copy, each corner | at most 1.5% | 0.47% | slow_cold |
+| trim_array | trial charge, every calibration (own rows) | at most 0.05 LSB | 0.012 LSB | slow_cold seed 3 |
 
 Eight planted faults, each a patch that signoff applies to a copy, are
 listed in the following table. All eight were caught in the same runs.
