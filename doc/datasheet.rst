@@ -539,7 +539,7 @@ the latch clock, cmp and sel0 below.
 ``make cal`` runs the same calibration on mismatch sample 1 of the
 sign-off's seeds, the one of the ten at typical with the widest untrimmed
 spread, and prints the following table, here from that run of the CI run on
-a clean clone of commit 33ba46a, both drawn blocks extracted (``tclsh
+a clean clone of commit 841a2e8, both drawn blocks extracted (``tclsh
 scripts/cal_table.tcl`` on its results). Before is the outputs at code 15
 during the wait, and after is the outputs after done. ``make cal
 CAL_DRAW=0`` runs the nominal draw, whose four branches agree.
