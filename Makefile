@@ -4,8 +4,9 @@
 CONFIG   := signoff/olobias_trim.toml
 BUILD    := build
 IVERILOG := iverilog -g2012 -Wall
+PYTHON   := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cal flow layout extracted pictures plots test test-measure test-cal-table test-merge test-figures test-trial-charge test-states test-model test-logic test-flow \
+.PHONY: all cal flow layout implants extracted pictures plots test test-implants test-measure test-cal-table test-merge test-figures test-trial-charge test-states test-model test-logic test-flow \
         test-signoff-all test-sequencer test-cosim \
         test-population crossings saturation mismatch-typical mismatch-corners population population-typical population-corners base-sweep clean
 
@@ -58,6 +59,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	rm -f $@
 	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
 	test -s $@ || { grep -i error $(BUILD)/layout/$*.log; exit 1; }
+
+# The kit's KLayout deck has no rule on the implants' enclosure of
+# diffusion and tap (psd.5a, nsd.5a), so the drawn blocks are held to it
+# here, with KLayout's Python module.
+implants: layout
+	for cell in $(DRAWN); do $(PYTHON) scripts/implants.py $(BUILD)/layout/$$cell.gds || exit 1; done
 
 # Magic's extraction has one device a finger. The merged netlist, which the
 # drawn blocks' configurations name, has one device a schematic device.
@@ -147,6 +154,9 @@ population-corners: all
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
+test-implants:
+	tclsh tests/test_implants.tcl
+
 test-measure:
 	tclsh tests/test_measure.tcl
 
@@ -199,7 +209,7 @@ test-cosim: $(BUILD)/sequencer.vvp
 # together.
 SIGNOFF_RUNS := signoff/olobias_trim.toml:8 signoff/dist_mirror.toml:2:early signoff/trim_array.toml:7
 
-test: all test-measure test-cal-table test-merge test-figures test-trial-charge test-states test-model test-population test-logic test-flow test-signoff-all test-sequencer test-cosim
+test: all implants test-implants test-measure test-cal-table test-merge test-figures test-trial-charge test-states test-model test-population test-logic test-flow test-signoff-all test-sequencer test-cosim
 	tclsh scripts/signoff_all.tcl $(BUILD) $(SIGNOFF_RUNS)
 
 clean:

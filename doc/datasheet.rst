@@ -729,7 +729,10 @@ vdd's deep n-well, which Magic does not extract. A static mirror that met 1.5% w
 comparison blocks are not drawn, and the top is not assembled, so the IP has
 no total area yet. Both drawn blocks pass the kit's KLayout DRC deck and
 Magic's full rules with no error, and netgen matches them to their
-schematics. The blocks are simulated from their extraction with parallel
+schematics. The kit's KLayout deck has no rule on the enclosure of
+diffusion and tap by their implant, so ``make test`` checks psd.5a and
+nsd.5a (0.125 um, butting edges excepted) in both GDS files, and finds no
+edge under it. The blocks are simulated from their extraction with parallel
 fingers of the same nets, length and width merged and every extracted
 capacitor kept. The layouts are shown in the following pictures, the mirror
 first, made by ``make pictures`` from the GDS that ``make layout`` draws.

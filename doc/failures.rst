@@ -416,3 +416,16 @@ before it was stopped, none of them to a failed simulation. Every bench that
 calibrates, and the flow, now has 20 minutes. A second attempt at the
 population run was stopped to leave the cores to the sign-off, so the run
 is not recorded yet.
+
+42  Pocket taps of the rail drivers came out as n-tap
+=====================================================
+
+Each driver pair's pocket tap was painted as p-tap before the vdd well was
+painted over the block and cleared from the pockets, and Magic turns p-tap
+under n-well into n-tap. The GDS then had nsdm over all six taps and psdm
+only 0.125 um round each tap's contact, which left the p-well's tap under
+both implants with 0 to 0.055 um of psdm enclosure (psd.5a, 24 edges).
+Magic's rules, the kit's KLayout deck and LVS all passed it. The pocket taps
+are now drawn after the wells, and ``make test`` holds both drawn blocks to
+the implant enclosure rules with scripts/implants.py. The array's extracted
+netlist is the same before and after, so no simulated figure moves.

@@ -493,8 +493,9 @@ proc p_tap {x1 y1 x2 y2} {
 # true side and drives the on gate, column B (x + 1.58) the complement and
 # the off gate. A pull-down of two fingers takes its second one on the
 # pair's outer side, sharing the drain. The split stage's outputs climb past
-# the pocket on the pair's outer edges. Returns the two driver outputs, the
-# code input, the x of the pair's taps and the pocket's two edges.
+# the pocket on the pair's outer edges. The pocket's tap is only listed
+# here and drawn with the wells. Returns the two driver outputs, the code
+# input, the x of the pair's taps and the pocket's two edges.
 proc pair {x {fingers 1}} {
     global p_top p_low p_pad hole_top n_top n_low rail_y cross_y
     global c_top c_low c_pad branch_y d_top d_low d_mid d_pad ntap_y floor
@@ -532,7 +533,7 @@ proc pair {x {fingers 1}} {
     if {$fingers == 2} {
         wire m2 [expr {$x - 0.66}] $rail_y [expr {$xb + 0.66}] $rail_y 0.13
     }
-    p_tap [expr {$tap - 0.155}] [expr {$n_top - 0.42}] [expr {$tap + 0.155}] $n_top
+    lappend ::pocket_taps [list [expr {$tap - 0.155}] [expr {$n_top - 0.42}] [expr {$tap + 0.155}] $n_top]
     rect li [expr {$x + 0.135}] [expr {$rail_y - 0.085}] [expr {$xb - 0.135}] [expr {$rail_y + 0.085}]
     mcon $tap $rail_y
     via1 $tap $rail_y
@@ -592,6 +593,7 @@ proc pair {x {fingers 1}} {
 # the second fingers of bit 4's pull-downs.
 set inputs [dict create]
 set pon_taps {}
+set pocket_taps {}
 set pon_edges {}
 foreach bit {4 3 2 1 0} on {28 36 52 56 60} fingers {2 1 1 1 1} {
     set x [expr {[steer_gate $on] - 0.395}]
@@ -651,6 +653,12 @@ foreach edges [list $pon_edges $pout_edges] {
     set x2 [tcl::mathfunc::max {*}$edges]
     rect dnwell [expr {$x1 - 1.03}] $deep_low [expr {$x2 + 1.03}] $deep_top
     clear nwell $x1 $hole_low $x2 $hole_top
+}
+
+# The pockets' taps go in once their holes are cleared, because Magic turns
+# p-tap under a painted n-well into n-tap.
+foreach corners $pocket_taps {
+    p_tap {*}$corners
 }
 
 # ----------------------------------------------------------------------------

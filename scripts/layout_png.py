@@ -1,7 +1,7 @@
 # ============================================================================
 # layout_png.py  small PNG of a drawn block for the documents
 # ============================================================================
-# KLayout has no Tcl interface, so this one script is Python. Run as
+# KLayout has no Tcl interface, so this script is Python. Run as
 #   klayout -zz -r scripts/layout_png.py -rd gds=GDS -rd png=PNG
 # with the kit's layer properties for the colours.
 

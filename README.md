@@ -112,6 +112,12 @@ listed in the following table. All eight were caught in the same runs.
 | driver_restored | the earlier drivers, with pull-downs on the substrate and off gates following the on gates | driver_settle |
 | dist_mirror_pbias_contact | a missing pbias contact in the mirror layout | LVS |
 
+A ninth patch, tests/faults/pocket_taps_before_wells.patch, paints the trim
+array's pocket taps before the wells, so that Magic writes them as n-tap.
+No check that signoff makes sees it, so it is not a signoff fault. The
+implant check's own test draws the array from a patched copy and expects
+psd.5a on 24 edges.
+
 The supply rejection stretch row is the only figure not met, and the
 untrimmed spread misses the aim of 3% at the worst seed (2.21%). The first
 is listed with its reason, its best figure and its three recorded attempts
@@ -154,17 +160,20 @@ Two commands do all the set-up and checking, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make cal` | builds the sequencer and the model, draws and extracts the layouts, runs the calibration bench at typical on mismatch sample 1 of the sign-off's seeds (the main job, beside the nominal run that the bench's other rows ask for), and prints each branch's code and its current before and after calibration, the spread before and after, and the error against the copy; `make cal CAL_DRAW=0` runs the nominal draw alone |
-| `make test` | runs the project's own tests, then `signoff run` on every configuration in signoff/, side by side |
+| `make test` | runs the project's own tests and the implant check of the drawn blocks, then `signoff run` on every configuration in signoff/, side by side |
 
 The project needs the `signoff` command, ngspice 45 with its Icarus shim
 (ivlng), Icarus Verilog, Magic 8.3 with the kit's device generators, netgen,
 OpenROAD with its flow scripts in `$FLOW_HOME`, Tcl 8.6, GNU make and the
-sky130A PDK under `$PDK_ROOT`. KLayout makes the layout pictures (`make
+sky130A PDK under `$PDK_ROOT`. KLayout's Python module (in `$PYTHON_EXE`,
+or else `python3`) checks the implants' enclosure of diffusion and tap in
+the drawn blocks (psd.5a and nsd.5a), which the kit's KLayout deck that
+`signoff` runs has no rule for. KLayout makes the layout pictures (`make
 pictures`), and gnuplot the datasheet's plots (`make plots`, after `make
 mismatch-typical`). `signoff` is the project's sign-off. Only a last line of
 `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is
 on signoff/pending. CI runs `.ci/run`, which installs the Debian packages it
-uses and fails when `signoff` prints `SIGNOFF FAIL`.
+uses and KLayout's Python module where it is missing, and fails when `signoff` prints `SIGNOFF FAIL`.
 
 ## 4  Compute time
 
@@ -208,7 +217,7 @@ that CI allows. The budget is listed in signoff/pending.
 | model/ | the real-number model, its pairing with the sequencer and its two Icarus benches |
 | flow/ | the sequencer's OpenROAD flow script, its SDC and its timing and report scripts |
 | benches/ | ngspice decks (cal, hold, held, half_step, psrr, loop, noise, saturation), the bench harness and the crossing corners |
-| scripts/ | Tcl measurement code (the trial charge among it), the drift, model, state, driver and logic commands, the population table, the calibration table, the finger merge, the plot scripts and the side-by-side sign-off runs |
-| tests/ | tests of the measurement code, the trial charge, the finger merge, the model, the population table, the states, the calibration table, the logic and the flow, with their cases, the logic benches, the planted faults and the step that puts a faulty driver into the extracted trim array |
+| scripts/ | Tcl measurement code (the trial charge among it), the drift, model, state, driver and logic commands, the population table, the calibration table, the finger merge, the implant check (Python, for KLayout's module), the plot scripts and the side-by-side sign-off runs |
+| tests/ | tests of the measurement code, the trial charge, the finger merge, the implant check, the model, the population table, the states, the calibration table, the logic and the flow, with their cases, the logic benches, the planted faults and the step that puts a faulty driver into the extracted trim array |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet, the base sizing, the design review table, the design failures, the recorded runs and the plots |
