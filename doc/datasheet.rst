@@ -731,8 +731,9 @@ no total area yet. Both drawn blocks pass the kit's KLayout DRC deck and
 Magic's full rules with no error, and netgen matches them to their
 schematics. The kit's KLayout deck has no rule on the enclosure of
 diffusion and tap by their implant, so ``make test`` checks psd.5a and
-nsd.5a (0.125 um, butting edges excepted) in both GDS files, and finds no
-edge under it. The blocks are simulated from their extraction with parallel
+nsd.5a (0.125 um, butting edges excepted) in both GDS files. In the CI run
+on a clean clone of commit 4cc4649 it found no edge under the rule in
+either block. The blocks are simulated from their extraction with parallel
 fingers of the same nets, length and width merged and every extracted
 capacitor kept. The layouts are shown in the following pictures, the mirror
 first, made by ``make pictures`` from the GDS that ``make layout`` draws.
