@@ -3,8 +3,9 @@
 # ============================================================================
 # Run as
 #   python3 scripts/implants.py GDS
-# with KLayout's Python module. Prints one line an edge that breaks a rule and a summary line a rule, and
-# exits with 1 when any edge does, with 2 when the layout can't be judged.
+# with KLayout's Python module. Prints one line an edge that breaks a rule
+# and a summary line a rule, and exits with 1 when any edge does, with 2
+# when the layout can't be judged.
 
 import sys
 
@@ -79,13 +80,13 @@ for rule, implant, other in RULES:
             centre = edge.to_dtype(dbu).bbox().center()
             found.append((pair.distance() * dbu, centre.x, centre.y))
 
-    for distance, x, y in sorted(found):
+    found.sort()
+    for distance, x, y in found:
         print(f"{rule}  {distance:.3f} um at ({x:.3f}, {y:.3f})")
     if found:
         failed = True
-        least = min(distance for distance, x, y in found)
         edges = "edge" if len(found) == 1 else "edges"
-        print(f"{rule}: {len(found)} {edges} under {ENCLOSURE} um in {top.name}, least {least:.3f} um")
+        print(f"{rule}: {len(found)} {edges} under {ENCLOSURE} um in {top.name}, least {found[0][0]:.3f} um")
     else:
         print(f"{rule}: no edge under {ENCLOSURE} um in {top.name}")
 

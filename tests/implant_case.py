@@ -3,8 +3,8 @@
 # ============================================================================
 # Run as
 #   python3 tests/implant_case.py TXT GDS
-# with KLayout's Python module. A case holds one rectangle a line (layer x1 y1 x2 y2, in um) and writes
-# them into one top cell named case.
+# with KLayout's Python module. A case holds one rectangle a line (layer x1
+# y1 x2 y2, in um), and all of them go into one top cell named case.
 
 import sys
 

@@ -25,10 +25,10 @@ proc case_gds {name} {
     return $gds
 }
 
-# Exit status and printed lines of the check on one GDS
-proc check {gds} {
+# Exit status and printed lines of the check, given its arguments
+proc check {args} {
     set stderr_file [file join $::folder stderr.txt]
-    set code [catch {exec $::python $::check $gds 2>$stderr_file} output options]
+    set code [catch {exec $::python $::check {*}$args 2>$stderr_file} output options]
     lassign [child_result "implant check" $code $output $options $stderr_file] status output errors
     list $status [split [string trim "$output\n$errors"] \n]
 }
@@ -180,11 +180,9 @@ proc test_garbled_file {} {
 }
 
 proc test_no_layout_given {} {
-    set stderr_file [file join $::folder stderr.txt]
-    set code [catch {exec $::python $::check 2>$stderr_file} output options]
-    lassign [child_result "implant check" $code $output $options $stderr_file] status output
+    lassign [check] status lines
     expect_equal $status 2
-    expect_equal $output "implants: usage: implants.py GDS"
+    expect_equal $lines [list "implants: usage: implants.py GDS"]
 }
 
 # ----------------------------------------------------------------------------
