@@ -732,7 +732,7 @@ Magic's full rules with no error, and netgen matches them to their
 schematics. The kit's KLayout deck has no rule on the enclosure of
 diffusion and tap by their implant, so ``make test`` checks psd.5a and
 nsd.5a (0.125 um, butting edges excepted) in both GDS files. In the CI run
-on a clean clone of commit 4cc4649 it found no edge under the rule in
+on a clean clone of commit 4d5f208 it found no edge under the rule in
 either block. The blocks are simulated from their extraction with parallel
 fingers of the same nets, length and width merged and every extracted
 capacitor kept. The layouts are shown in the following pictures, the mirror

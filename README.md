@@ -186,15 +186,15 @@ following table. The CPU seconds (user and system) of each configuration
 are the ones that scripts/signoff_all.tcl prints from the shell's times
 around its `signoff run`, and the whole CI's were measured with
 /usr/bin/time around `.ci/run`, all in the CI run on a clean clone of
-commit 4cc4649 with ../shared beside it and an empty HOME, with nothing
+commit 4d5f208 with ../shared beside it and an empty HOME, with nothing
 else running on the machine.
 
 | Configuration | Runs | CPU seconds |
 |---|---|---|
-| olobias_trim | 19 cal (4 nominal, 15 seeds), 6 startup, 10 drift (a calibration and held decks at 0 and 70 C each), 7 model (a calibration, a held deck, a node run and 4,000 draws each), 3 hold, 3 states, 3 half_step, 3 psrr, 3 loop, 1 noise, 3 drivers, the logic benches and one OpenROAD flow; 7 faults (3 half_step, 1 cal, 1 model, 3 hold, 3 states, 1 logic, 3 drivers) | 14,815 |
-| dist_mirror | 9 cal (3 corners by 3 seeds) with the mirror extracted, DRC, LVS, extraction, 1 fault (LVS) | 1,776 |
-| trim_array | 19 cal (3 nominal corners, 3 corners by 3 seeds, seven more seeds at typical) with the array extracted, DRC, LVS, extraction | 3,932 |
-| whole CI | `.ci/run`, with the build, the project's own tests and the implant check, 48 minutes 38 seconds of wall time | 20,562 (342.7 CPU minutes) |
+| olobias_trim | 19 cal (4 nominal, 15 seeds), 6 startup, 10 drift (a calibration and held decks at 0 and 70 C each), 7 model (a calibration, a held deck, a node run and 4,000 draws each), 3 hold, 3 states, 3 half_step, 3 psrr, 3 loop, 1 noise, 3 drivers, the logic benches and one OpenROAD flow; 7 faults (3 half_step, 1 cal, 1 model, 3 hold, 3 states, 1 logic, 3 drivers) | 13,694 |
+| dist_mirror | 9 cal (3 corners by 3 seeds) with the mirror extracted, DRC, LVS, extraction, 1 fault (LVS) | 1,497 |
+| trim_array | 19 cal (3 nominal corners, 3 corners by 3 seeds, seven more seeds at typical) with the array extracted, DRC, LVS, extraction | 4,303 |
+| whole CI | `.ci/run`, with the build, the project's own tests and the implant check, 46 minutes 6 seconds of wall time | 19,524 (325.4 CPU minutes) |
 
 The whole CI is over the budget of 150 CPU minutes. One nominal calibration
 at typical with both drawn blocks extracted took 175 CPU seconds on one
@@ -203,7 +203,7 @@ signoff/olobias_trim.toml cal --corner typical --samples 0 -j 1` on a clone
 of commit 841a2e8), against 97 before the drivers and the reset hold; on the schematic
 the same run took 116 against 97, so most of the growth comes with the
 extracted trim array's new driver region, which was not analysed further.
-On two cores the whole CI would take about 171 minutes of wall time, over
+On two cores the whole CI would take about 163 minutes of wall time, over
 the 120 minutes that CI allows. The budget is listed in signoff/pending.
 
 ## 5  Files
